@@ -1,0 +1,49 @@
+# Layouts, tests and sign-off of the sar10 core.
+
+VENV := .venv
+PYTHON := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
+export PYTHONPATH := $(CURDIR)
+
+CELLS := cdac_example sar10_array
+GDS := $(CELLS:%=build/gds/%.gds)
+SOURCES := $(shell find alrun -name '*.py')
+
+SAR10_JUMPS := 512,142,172,79,57,30,16,8,4,2,1
+EXAMPLE_JUMPS := 8,3,2,1,1
+
+.PHONY: all gds setup test signoff demo check-centroid clean
+
+all: gds
+
+# SET-UP
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+setup: $(VENV)/.installed
+
+# LAYOUTS
+gds: $(GDS)
+
+build/gds/%.gds: $(SOURCES)
+	$(PYTHON) -m alrun.build build/gds $*
+
+# CHECKS
+test: setup
+	$(VENV)/bin/python -m pytest -q tests
+
+check-centroid: gds
+	$(PYTHON) -m alrun.checks.centroid build/gds/sar10_array.gds sar10_array --bits 10 --jumps $(SAR10_JUMPS)
+	$(PYTHON) -m alrun.checks.centroid build/gds/cdac_example.gds cdac_example --bits 4 --jumps $(EXAMPLE_JUMPS) --off-centre AU,SU
+
+signoff: all
+	signoff run signoff/sar10.toml
+
+demo: setup
+	$(MAKE) all
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

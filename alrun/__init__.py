@@ -1,0 +1,1 @@
+"""Layout primitives on klayout.db for the sar10 analog core on sky130A."""

@@ -1,0 +1,143 @@
+"""sky130A layers and the design rules that alrun draws to.
+
+Rule names are those of the kit's KLayout deck (libs.tech/klayout/drc/sky130A_mr.drc).
+Where Magic's full rule set (libs.tech/magic/sky130A.tech) is stricter, the Magic
+figure is used and its rule name follows in the comment. Lengths are in um.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+GRID = 0.005  # x.1b OFFGRID
+DBU = 0.001
+
+
+@dataclass(frozen=True)
+class Layer:
+    name: str
+    layer: int
+    datatype: int
+
+
+# LAYERS
+LAYERS = {
+    "nwell": Layer("nwell", 64, 20),
+    "diff": Layer("diff", 65, 20),
+    "tap": Layer("tap", 65, 44),
+    "poly": Layer("poly", 66, 20),
+    "licon": Layer("licon", 66, 44),
+    "li1": Layer("li1", 67, 20),
+    "li1.label": Layer("li1.label", 67, 5),
+    "li1.pin": Layer("li1.pin", 67, 16),
+    "mcon": Layer("mcon", 67, 44),
+    "met1": Layer("met1", 68, 20),
+    "met1.label": Layer("met1.label", 68, 5),
+    "met1.pin": Layer("met1.pin", 68, 16),
+    "via": Layer("via", 68, 44),
+    "met2": Layer("met2", 69, 20),
+    "met2.label": Layer("met2.label", 69, 5),
+    "met2.pin": Layer("met2.pin", 69, 16),
+    "via2": Layer("via2", 69, 44),
+    "met3": Layer("met3", 70, 20),
+    "met3.label": Layer("met3.label", 70, 5),
+    "met3.pin": Layer("met3.pin", 70, 16),
+    "via3": Layer("via3", 70, 44),
+    "met4": Layer("met4", 71, 20),
+    "met4.label": Layer("met4.label", 71, 5),
+    "met4.pin": Layer("met4.pin", 71, 16),
+    "via4": Layer("via4", 71, 44),
+    "met5": Layer("met5", 72, 20),
+    "met5.label": Layer("met5.label", 72, 5),
+    "met5.pin": Layer("met5.pin", 72, 16),
+    "capm": Layer("capm", 89, 44),
+    "nsdm": Layer("nsdm", 93, 44),
+    "psdm": Layer("psdm", 94, 20),
+    "npc": Layer("npc", 95, 20),
+    "lvtn": Layer("lvtn", 125, 44),
+    "boundary": Layer("boundary", 235, 4),
+}
+
+METALS = ("met1", "met2", "met3", "met4", "met5")
+
+# via below each metal, and the metal below that via
+VIA_BELOW = {"met2": ("via", "met1"), "met3": ("via2", "met2"), "met4": ("via3", "met3"), "met5": ("via4", "met4")}
+
+# METAL RULES
+WIDTH = {
+    "met1": 0.14,  # m1.1
+    "met2": 0.14,  # m2.1
+    "met3": 0.30,  # m3.1
+    "met4": 0.30,  # m4.1
+    "met5": 1.60,  # m5.1
+}
+SPACE = {
+    "met1": 0.14,  # m1.2
+    "met2": 0.14,  # m2.2
+    "met3": 0.30,  # m3.2
+    "met4": 0.30,  # m4.2
+    "met5": 1.60,  # m5.2
+}
+SPACE_WIDE = {  # next to metal wider than 3 um
+    "met1": 0.28,  # m1.3ab
+    "met2": 0.28,  # m2.3ab
+    "met3": 0.40,  # m3.3cd
+    "met4": 0.40,  # m4.5ab
+    "met5": 1.60,  # m5.2
+}
+MIN_AREA = {
+    "met1": 0.083,  # m1.6
+    "met2": 0.0676,  # m2.6
+    "met3": 0.240,  # m3.6
+    "met4": 0.240,  # m4.4a
+    "met5": 4.0,  # m5.4
+}
+
+
+# VIA RULES
+@dataclass(frozen=True)
+class ViaRule:
+    size: float  # square cut
+    space: float
+    below: float  # enclosure by the metal below, all sides
+    below_end: float  # the same on two adjacent sides
+    above: float
+    above_end: float
+
+
+VIAS = {
+    # via.1a, via.2, via.4a, via.5a, m2.4, m2.5
+    "via": ViaRule(0.15, 0.17, 0.055, 0.085, 0.055, 0.085),
+    # via2.1a, via2.2, via2.4, via2.5, m3.4 (no adjacent-edge rule above: 0.065 taken)
+    "via2": ViaRule(0.20, 0.20, 0.040, 0.085, 0.065, 0.065),
+    # via3.1, via3.2, via3.4, via3.5, m4.3
+    "via3": ViaRule(0.20, 0.20, 0.060, 0.090, 0.065, 0.065),
+    # via4.1, via4.2, via4.4, m5.3
+    "via4": ViaRule(0.80, 0.80, 0.190, 0.190, 0.310, 0.310),
+}
+
+# MIM CAPACITOR (cap_mim_m3_1)
+CAPM_WIDTH = 1.0  # capm.1
+CAPM_SPACE = 0.84  # capm.2a
+CAPM_MET3_ENCLOSURE = 0.14  # capm.3
+CAPM_VIA3_ENCLOSURE = 0.14  # capm.4
+CAPM_VIA3_SPACE = 0.14  # capm.5
+CAPM_VIA2_SPACE = 0.14  # Magic capm.8 (0.1 um) from the via2 contact, which Magic grows by 0.04 um
+# capm.2b / capm.2b_a grow capm by 0.14 and want 1.2 um to other met3; Magic capm.11 gives the same
+CAPM_OTHER_MET3_SPACE = 1.34
+
+# kit model area capacitance and edge growth at tt (parameters_cap_nom.spice: sw_cap_mim_ca, sw_cap_mim_dw)
+MIM_CA_FF_UM2 = 2.0
+MIM_DW_UM = 0.15
+
+
+def snap(value: float) -> float:
+    """Round a length to the manufacturing grid."""
+    return round(round(value / GRID) * GRID, 6)
+
+
+def to_dbu(value: float) -> int:
+    steps = round(value / GRID)
+    if abs(steps * GRID - value) > 1e-9:
+        raise ValueError(f"{value} um is off the {GRID} um grid")
+    return int(round(value / DBU))

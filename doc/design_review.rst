@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan of the sar10 core went through one review round before design work
+started. Each finding below names the failing case, how the plan was changed,
+and the test or run of this project that covers it. Where that test or run is
+not built yet, the entry says so and names the part of the build order it
+belongs to. No requirement was eased by any fix.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR-1
+     - Noise sources sized from a DC ``.op`` with CLKC high read the input-pair
+       gm at its metastable or latched point (113 against 437 uS at tt, 19
+       against 204 uS at ss_cold). The printed noise would be 0.31 to 0.51 of the
+       truth, so a 350 uV comparator would pass the 250 uV row.
+     - high
+     - gm from a noiseless transient at a fixed delay after CLKC rises, the
+       ``.noise`` check at that bias, and a hand estimate of integration-phase
+       noise compared once at tt.
+     - Not built yet: the ``noise`` bench and its hand-estimate test (comparator
+       step of the build order).
+   * - DR-2
+     - A 5:1 boost capacitor and a 20 Ohm input path cap the gate drive at 0.83
+       VDD, and HD2 of the tracking network lands at -55 to -61 dBc at ss_cold,
+       which puts the SNDR between 53.8 and 56.7 dB against the 56 dB row.
+     - high
+     - Input path of 10 Ohm or less at tt mid-rail, boosted-node ratio of at
+       least 0.9, HD2 budget of -66 dBc at ss_cold at the top of the range.
+     - Not built yet: the ``tracking`` bench at every corner, ``fft`` at ss_cold
+       and the crossings (sampling-network and characterisation steps).
+   * - DR-3
+     - Injecting the step-1 error by moving VCM drops the comparator reference
+       to 0.366 V at -200 LSB. The comparator then makes no decision in 100 ns
+       at ss_cold and the code sticks at 739, so the row fails through the bench.
+     - high
+     - The SAR logic model injects through the DAC (A3, A7, A8, A9 or S3, S7,
+       S8, S9 in step 1 only). VCM never moves, and the inputs are placed
+       relative to the measured b(1) transition.
+     - Not built yet: the ``step1`` bench (benches step).
+   * - DR-4
+     - The fft transient has no device noise, so a bench reading 57.5 dB can
+       hide a converter near 55.3 dB at ss_cold.
+     - medium
+     - The fft post script adds comparator noise at the row limit, referred
+       through the measured top-plate attenuation, and kT/C noise. One
+       characterisation run with ``trrandom`` sources in the core checks this.
+     - Not built yet: the fft post-script test and the tt characterisation run
+       (benches and characterisation steps).
+   * - DR-5
+     - The top-plate switch leaves 10 to 12 LSB of offset, so b(1) flips near
+       code 501. A carry bench stepping around the nominal transitions would
+       measure ordinary codes.
+     - medium
+     - The carry and step1 benches find each transition by bisection before
+       measuring the codes around it.
+     - Not built yet: the ``carry`` bench and the test that it uses the found
+       transition (benches step).
+   * - DR-6
+     - A ``met4`` grid over the top plates crosses every bottom-plate channel,
+       so coupling follows wire count (up to 1.4 LSB at the step-2 carries).
+     - medium
+     - A ``met4`` comb parallel to the channels, joined outside the array away
+       from the switches, and an overlap check of each group's top-plate
+       coupling against its unit share within 4 fF.
+     - The comb is drawn in ``cdac_example`` and ``sar10_array`` (stripes over
+       the unit columns, bar above the dummy ring; built by ``make gds``). The
+       router overlap test and the linearity bench are not built yet (router
+       and linearity steps).
+   * - DR-7
+     - Halving the input-pair W raises the noise only 1.2 to 1.4 times, so the
+       input_pair_half fault would not fail the 250 uV row, and ``trnoise``
+       does not repeat between runs.
+     - medium
+     - ``trrandom`` sources, at least 2000 decisions per corner, a project goal
+       of 200 uV on the noise figure with a second fault entry on it. The design
+       is never made noisier to catch the fault.
+     - Not built yet: the ``noise`` bench and both input_pair_half entries
+       (comparator step).
+   * - DR-8
+     - The CI budget did not close (70 to 160 CPU-minutes against 80).
+     - medium
+     - One ngspice process per linearity sample, the short carry form, fixed
+       counts for every bench and a CPU-minute table in the plan.
+     - CI wall time of a clean clone, given in each closing note. The
+       simulation benches that the table budgets are not built yet.
+
+Items found sound
+-----------------
+
+The review also found these parts of the plan sound. The tests that now hold
+them are listed, and the rest wait for their blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - item
+     - test or run
+   * - A step-1 error of 228 LSB is corrected exactly, and 229 LSB costs 1 LSB.
+     - ``tests/test_search.py``: every code of the sar10 vector with an error of
+       plus and minus e(1), and with 229 LSB.
+   * - Unit size: 2 fF/um2 over (w + 0.15 um) squared, about 3.01 um for 20 fF.
+     - ``tests/test_mim_unit.py``: the hand calculation and an ngspice AC run
+       of the kit model at tt (19.97 fF for 3.01 um).
+   * - The off_centroid and j3_half faults are always caught.
+     - off_centroid: the faults check of ``signoff run signoff/sar10.toml``.
+       j3_half is not built yet (linearity step).
+   * - The switching sequence and ref(1); kit MIM mismatch; switching energy;
+       top-plate leakage at ff and 85 C; comparator and fine-step settling.
+     - ref(k) of the example in ``tests/test_search.py``. The rest waits for
+       the linearity, energy and core benches.
