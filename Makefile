@@ -1,5 +1,3 @@
-# Layouts, tests and sign-off of the sar10 core.
-
 VENV := .venv
 PYTHON := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 export PYTHONPATH := $(CURDIR)

@@ -1,1 +1,0 @@
-"""Layout primitives on klayout.db for the sar10 analog core on sky130A."""

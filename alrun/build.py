@@ -1,5 +1,3 @@
-"""Write the GDS of every generated cell: python -m alrun.build OUTDIR [CELL ...]."""
-
 from __future__ import annotations
 
 import argparse
@@ -26,7 +24,7 @@ def build(name: str, outdir: pathlib.Path) -> pathlib.Path:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="write the GDS of generated cells")
     parser.add_argument("outdir", type=pathlib.Path)
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)

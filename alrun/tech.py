@@ -1,9 +1,6 @@
-"""sky130A layers and the design rules that alrun draws to.
-
-Rule names are those of the kit's KLayout deck (libs.tech/klayout/drc/sky130A_mr.drc).
-Where Magic's full rule set (libs.tech/magic/sky130A.tech) is stricter, the Magic
-figure is used and its rule name follows in the comment. Lengths are in um.
-"""
+# Rule names beside the numbers are those of the kit's KLayout deck (sky130A_mr.drc).
+# A Magic rule name marks a number taken from Magic's full rules where they are stricter.
+# Lengths are in um.
 
 from __future__ import annotations
 

@@ -1,5 +1,3 @@
-"""Generators of the capacitor arrays: the 4-bit, 5-step example and the sar10 array."""
-
 from __future__ import annotations
 
 import klayout.db as kdb

@@ -1,8 +1,3 @@
-"""Centroid check of the weight groups of a drawn capacitor array.
-
-python -m alrun.checks.centroid GDS CELL --jumps 512,142,... [--off-centre AU,SU]
-"""
-
 from __future__ import annotations
 
 import argparse

@@ -1,5 +1,3 @@
-"""MIM unit capacitor, common-centroid placement and the unit array with its dummy ring."""
-
 from __future__ import annotations
 
 import math
@@ -124,7 +122,7 @@ def common_centroid(plan: Search, cols: int | None = None, rows: int | None = No
     off_centre = [g for g in singles if g not in centre_groups]
     if len(centre_groups) < 4:
         # too few switched one-unit groups: AU and SU fill the centre
-        for offset, group in zip(central[len(centre_groups):], off_centre[:]):
+        for offset, group in zip(central[len(centre_groups):], list(off_centre)):
             take(offset, group)
             off_centre.remove(group)
     placement.off_centre = tuple(off_centre)

@@ -1,4 +1,5 @@
-"""Generalized non-binary search of Arian et al., Section 2, Eq. (1) to (4)."""
+# Generalized non-binary search of "A 10-bit 50-MS/s redundant SAR ADC with split
+# capacitive-array DAC" (Arian et al.), Section 2, Eq. (1) to (4).
 
 from __future__ import annotations
 

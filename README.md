@@ -14,7 +14,9 @@ Two commands set up everything on a fresh machine and do the work:
     make test     # runs the tests
 
 Both create a virtual environment in `.venv` and install the Python packages
-that alrun imports (numpy, scipy, klayout, spicelib and pytest, all from PyPI).
+that alrun imports today, klayout and pytest, from PyPI. numpy, scipy and
+spicelib are served there too, and join `pyproject.toml` with the first module
+that imports them.
 `make all` only draws the layouts into `build/gds/`, and `make signoff` runs the
 sign-off alone.
 
