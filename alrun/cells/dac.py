@@ -6,9 +6,10 @@ from alrun import tech
 from alrun.primitives.capacitor import (
     Placement,
     UnitGeometry,
-    _box,
     common_centroid,
     draw_array,
+    draw_box,
+    draw_text,
     label,
     unit_side,
 )
@@ -61,7 +62,7 @@ def cdac_example(layout: kdb.Layout, placement: Placement | None = None) -> kdb.
     for group in groups:
         y = trunk_y[group]
         trunk = kdb.DBox(left, y - trunk_height / 2, right, y + trunk_height / 2)
-        _box(cell, layout, "met1", trunk)
+        draw_box(cell, layout, "met1", trunk)
         label(cell, layout, "met1", group, kdb.DBox(left, trunk.bottom, left + 0.5, trunk.top))
 
     # TRACKS
@@ -72,12 +73,12 @@ def cdac_example(layout: kdb.Layout, placement: Placement | None = None) -> kdb.
         centre = frame.centres[(col, row)]
         x = tech.snap(centre.x + first + row * TRACK_PITCH)
         jog = kdb.DBox(centre.x + pad.left, centre.y + pad.bottom, x + half, centre.y + pad.top)
-        _box(cell, layout, "met2", jog)
+        draw_box(cell, layout, "met2", jog)
         y = trunk_y[group]
-        _box(cell, layout, "met2", kdb.DBox(x - half, y, x + half, jog.top))
+        draw_box(cell, layout, "met2", kdb.DBox(x - half, y, x + half, jog.top))
         cut = kdb.DBox(x - via.size / 2, y - via.size / 2, x + via.size / 2, y + via.size / 2)
-        _box(cell, layout, "via", cut)
-        _box(cell, layout, "met2", cut.enlarged(via.above, via.above_end))
+        draw_box(cell, layout, "via", cut)
+        draw_box(cell, layout, "met2", cut.enlarged(via.above, via.above_end))
     return cell
 
 
@@ -91,12 +92,9 @@ def sar10_array(layout: kdb.Layout, placement: Placement | None = None) -> kdb.C
     geometry = _geometry()
     pitch = (_channel_pitch(geometry, 4), geometry.min_pitch()[1])
     frame = draw_array(layout, cell, placement, geometry, pitch)
-    info = tech.LAYERS["met3.label"]
-    texts = cell.shapes(layout.layer(info.layer, info.datatype))
-    plate = geometry.plate
-    for (col, row), group in sorted(placement.cells.items()):
-        centre = frame.centres[(col, row)]
-        texts.insert(kdb.DText(group, kdb.DTrans(centre.x + plate.left + 0.1, centre.y + plate.bottom + 0.1)))
+    corner = geometry.plate.p1 + kdb.DVector(0.1, 0.1)
+    for cell_index, group in sorted(placement.cells.items()):
+        draw_text(cell, layout, "met3.label", group, frame.centres[cell_index] + kdb.DVector(corner.x, corner.y))
     return cell
 
 

@@ -279,48 +279,54 @@ class UnitGeometry:
         return x, y
 
 
-def _box(cell: kdb.Cell, layout: kdb.Layout, name: str, box: kdb.DBox) -> None:
+def draw_box(cell: kdb.Cell, layout: kdb.Layout, name: str, box: kdb.DBox) -> None:
     info = tech.LAYERS[name]
     cell.shapes(layout.layer(info.layer, info.datatype)).insert(box)
 
 
-def label(cell: kdb.Cell, layout: kdb.Layout, metal: str, text: str, box: kdb.DBox, pin: bool = True) -> None:
+def draw_text(cell: kdb.Cell, layout: kdb.Layout, name: str, text: str, point: kdb.DPoint) -> None:
+    info = tech.LAYERS[name]
+    cell.shapes(layout.layer(info.layer, info.datatype)).insert(kdb.DText(text, kdb.DTrans(point.x, point.y)))
+
+
+def label(cell: kdb.Cell, layout: kdb.Layout, metal: str, text: str, box: kdb.DBox) -> None:
     """Port label: pin shape and text on the metal's pin purpose, text also on its label purpose."""
-    if pin:
-        _box(cell, layout, f"{metal}.pin", box)
-        info = tech.LAYERS[f"{metal}.pin"]
-        cell.shapes(layout.layer(info.layer, info.datatype)).insert(kdb.DText(text, kdb.DTrans(box.center().x, box.center().y)))
-    info = tech.LAYERS[f"{metal}.label"]
-    cell.shapes(layout.layer(info.layer, info.datatype)).insert(kdb.DText(text, kdb.DTrans(box.center().x, box.center().y)))
+    draw_box(cell, layout, f"{metal}.pin", box)
+    draw_text(cell, layout, f"{metal}.pin", text, box.center())
+    draw_text(cell, layout, f"{metal}.label", text, box.center())
+
+
+def _plate_cell(layout: kdb.Layout, geometry: UnitGeometry, name: str) -> tuple[kdb.Cell, bool]:
+    """The cell of that name, and whether it still needs drawing beyond its capm and plate."""
+    cell = layout.cell(name)
+    if cell is not None:
+        return cell, False
+    cell = layout.create_cell(name)
+    h = geometry.half
+    draw_box(cell, layout, "capm", kdb.DBox(-h, -h, h, h))
+    draw_box(cell, layout, "met3", geometry.plate)
+    return cell, True
 
 
 def mim_unit_cell(layout: kdb.Layout, geometry: UnitGeometry, name: str = "alrun_mim_unit") -> kdb.Cell:
     """Switched unit: capm, bottom plate with its via2 pad, via3 array to the stripe."""
-    cell = layout.cell(name) or layout.create_cell(name)
-    if not cell.is_empty():
-        return cell
-    h = geometry.half
-    _box(cell, layout, "capm", kdb.DBox(-h, -h, h, h))
-    _box(cell, layout, "met3", geometry.plate)
-    _box(cell, layout, "via2", geometry.via2)
-    _box(cell, layout, "met2", geometry.via2_pad)
-    for via in geometry.top_vias():
-        _box(cell, layout, "via3", via)
+    cell, fresh = _plate_cell(layout, geometry, name)
+    if fresh:
+        draw_box(cell, layout, "via2", geometry.via2)
+        draw_box(cell, layout, "met2", geometry.via2_pad)
+        for via in geometry.top_vias():
+            draw_box(cell, layout, "via3", via)
     return cell
 
 
 def mim_dummy_cell(layout: kdb.Layout, geometry: UnitGeometry, name: str = "alrun_mim_dummy") -> kdb.Cell:
     """Dummy unit with its top plate tied to its bottom plate."""
-    cell = layout.cell(name) or layout.create_cell(name)
-    if not cell.is_empty():
-        return cell
-    h = geometry.half
-    _box(cell, layout, "capm", kdb.DBox(-h, -h, h, h))
-    _box(cell, layout, "met3", geometry.plate)
-    on_cap, on_plate, patch = geometry.dummy_tie()
-    _box(cell, layout, "via3", on_cap)
-    _box(cell, layout, "via3", on_plate)
-    _box(cell, layout, "met4", patch)
+    cell, fresh = _plate_cell(layout, geometry, name)
+    if fresh:
+        on_cap, on_plate, patch = geometry.dummy_tie()
+        draw_box(cell, layout, "via3", on_cap)
+        draw_box(cell, layout, "via3", on_plate)
+        draw_box(cell, layout, "met4", patch)
     return cell
 
 
@@ -379,11 +385,11 @@ def draw_array(
     for row in (-1, rows):
         for col in range(-1, cols):
             a, b = centre(col, row), centre(col + 1, row)
-            _box(cell, layout, "met3", kdb.DBox(a.x + plate.right, a.y + plate.bottom, b.x + plate.left, a.y + plate.top))
+            draw_box(cell, layout, "met3", kdb.DBox(a.x + plate.right, a.y + plate.bottom, b.x + plate.left, a.y + plate.top))
     for col in (-1, cols):
         for row in range(-1, rows):
             a, b = centre(col, row), centre(col, row + 1)
-            _box(cell, layout, "met3", kdb.DBox(a.x + plate.left, a.y + plate.top, a.x + plate.right, b.y + plate.bottom))
+            draw_box(cell, layout, "met3", kdb.DBox(a.x + plate.left, a.y + plate.top, a.x + plate.right, b.y + plate.bottom))
     low, high = centre(-1, -1), centre(cols, rows)
     ring_box = kdb.DBox(low.x + plate.left, low.y + plate.bottom, high.x + plate.right, high.y + plate.top)
     label(cell, layout, "met3", VSS, kdb.DBox(low.x + plate.left, low.y + plate.bottom, low.x + plate.left + 1.0, low.y + plate.bottom + 1.0))
@@ -394,7 +400,7 @@ def draw_array(
     bar = kdb.DBox(centre(0, 0).x + left, bar_bottom, centre(cols - 1, 0).x + right, tech.snap(bar_bottom + bar_width))
     for col in range(cols):
         x = centre(col, 0).x
-        _box(cell, layout, "met4", kdb.DBox(x + left, centre(col, 0).y - geometry.half, x + right, bar.top))
-    _box(cell, layout, "met4", bar)
+        draw_box(cell, layout, "met4", kdb.DBox(x + left, centre(col, 0).y - geometry.half, x + right, bar.top))
+    draw_box(cell, layout, "met4", bar)
     label(cell, layout, "met4", top_net, kdb.DBox(bar.left, bar.bottom, bar.left + bar_width, bar.top))
     return ArrayFrame(placement, geometry, pitch, centres, ring_box, bar)
