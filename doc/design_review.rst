@@ -5,7 +5,8 @@ The plan of the sar10 core went through one review round before design work
 started. Each finding below names the failing case, how the plan was changed,
 and the test or run of this project that covers it. Where that test or run is
 not built yet, the entry says so and names the part of the build order it
-belongs to. No requirement was eased by any fix.
+belongs to. No requirement was eased by any fix. The figures in the failing
+cases are those of the review's own ngspice and numpy runs.
 
 Findings
 --------
@@ -112,7 +113,8 @@ them are listed, and the rest wait for their blocks.
        plus and minus e(1), and with 229 LSB.
    * - Unit size: 2 fF/um2 over (w + 0.15 um) squared, about 3.01 um for 20 fF.
      - ``tests/test_mim_unit.py``: the hand calculation and an ngspice AC run
-       of the kit model at tt (19.97 fF for 3.01 um).
+       of the kit model at tt, both 19.97 fF for 3.01 um (``make test``,
+       commit 514896b).
    * - The off_centroid and j3_half faults are always caught.
      - off_centroid: the faults check of ``signoff run signoff/sar10.toml``.
        j3_half is not built yet (linearity step).

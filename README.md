@@ -43,7 +43,9 @@ specification that is not met and every part that is not built yet.
 | `cdac_example` | 16 units of J = (8, 3, 2, 1, 1) in common centroid, dummy ring on VSS, met4 top-plate comb, bottom plates strapped to one pin per group | drc, lvs, pex |
 | `sar10_array` | 32 x 32 units of the sar10 J, dummy ring, met4 comb; bottom plates labelled but not wired | no (the router wires it) |
 
-The unit is a 3.01 um square `cap_mim_m3_1`, 19.97 fF at tt by the kit model.
+The unit is a 3.01 um square `cap_mim_m3_1`. The kit model gives 19.97 fF at
+tt, both by hand (2 fF/um2 over the plate grown by 0.15 um) and in the ngspice
+AC run of `tests/test_mim_unit.py` (`make test`, tt, commit 514896b).
 Schematics in `cells/` are SPICE written apart from the layout.
 
 ## Checks
