@@ -44,7 +44,7 @@ specification that is not met and every part that is not built yet.
 | `sar10_array` | 32 x 32 units of the sar10 J, dummy ring, met4 comb; bottom plates labelled but not wired | no (the router wires it) |
 
 The unit is a 3.01 um square `cap_mim_m3_1`. The kit model gives 19.97 fF at
-tt, both by hand (2 fF/um2 over the plate grown by 0.15 um) and in the ngspice
+tt, both from its formula (2 fF/um2 over the plate grown by 0.15 um) and in the ngspice
 AC run of `tests/test_mim_unit.py` (`make test`, tt, commit 514896b).
 Schematics in `cells/` are SPICE written apart from the layout.
 
