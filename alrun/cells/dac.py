@@ -92,9 +92,9 @@ def sar10_array(layout: kdb.Layout, placement: Placement | None = None) -> kdb.C
     geometry = _geometry()
     pitch = (_channel_pitch(geometry, 4), geometry.min_pitch()[1])
     frame = draw_array(layout, cell, placement, geometry, pitch)
-    corner = geometry.plate.p1 + kdb.DVector(0.1, 0.1)
-    for cell_index, group in sorted(placement.cells.items()):
-        draw_text(cell, layout, "met3.label", group, frame.centres[cell_index] + kdb.DVector(corner.x, corner.y))
+    corner = kdb.DVector(geometry.plate.left + 0.1, geometry.plate.bottom + 0.1)
+    for grid_cell, group in sorted(placement.cells.items()):
+        draw_text(cell, layout, "met3.label", group, frame.centres[grid_cell] + corner)
     return cell
 
 
