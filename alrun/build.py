@@ -7,9 +7,9 @@ import sys
 import klayout.db as kdb
 
 from alrun import tech
-from alrun.cells import dac
+from alrun.cells import dac, testcells
 
-GENERATORS = dict(dac.GENERATORS)
+GENERATORS = {**dac.GENERATORS, **testcells.GENERATORS}
 
 
 def build(name: str, outdir: pathlib.Path) -> pathlib.Path:

@@ -1,5 +1,6 @@
 # Rule names beside the numbers are those of the kit's KLayout deck (sky130A_mr.drc).
-# A Magic rule name marks a number taken from Magic's full rules where they are stricter.
+# A Magic rule name marks a number taken from Magic's full rules where they are stricter, and
+# 'of the rule manual' one from the SkyWater periphery rules where neither deck has it.
 # Lengths are in um.
 
 from __future__ import annotations
@@ -112,6 +113,30 @@ VIAS = {
     # via4.1, via4.2, via4.4, m5.3
     "via4": ViaRule(0.80, 0.80, 0.190, 0.190, 0.310, 0.310),
 }
+
+# FRONT END
+MOS_MIN_WIDTH = 0.42  # Magic diff/tap.2
+POLY_ENDCAP = 0.13  # Magic poly.8
+LICON = 0.17  # licon.3
+LICON_SPACE = 0.17  # licon.2
+LICON_DIFF_ENCLOSURE_END = 0.06  # Magic licon.5c
+LICON_POLY_ENCLOSURE = 0.05  # Magic licon.8
+POLY_LICON_DIFF_SPACE = 0.19  # Magic licon.14
+POLY_LICON_PDIFF_SPACE = 0.235  # Magic licon.9 + psdm.5a
+NPC_LICON_ENCLOSURE = 0.1  # licon.15 of the rule manual
+LI_WIDTH = 0.17  # li.1
+LI_SPACE = 0.17  # li.3
+LI_LICON_ENCLOSURE_END = 0.08  # li.5
+LI_MIN_AREA = 0.0561  # li.6
+MCON = 0.17  # ct.1
+MCON_SPACE = 0.19  # ct.2
+MET1_MCON_ENCLOSURE = 0.03  # Magic met1.4
+MET1_MCON_ENCLOSURE_END = 0.06  # Magic met1.5
+IMPLANT_ENCLOSURE = 0.125  # nsd.5a, psd.5a of the rule manual
+IMPLANT_TAP_ENCLOSURE = 0.13  # nsd.5b, psd.5b of the rule manual
+LVTN_GATE_ENCLOSURE = 0.18  # lvtn.4b of the rule manual
+NWELL_LVTN_ENCLOSURE = 0.38  # lvtn.10 of the rule manual
+NWELL_NTAP_ENCLOSURE = 0.18  # Magic diff/tap.10
 
 # MIM CAPACITOR (cap_mim_m3_1)
 CAPM_WIDTH = 1.0  # capm.1

@@ -87,7 +87,9 @@ Findings
        of 200 uV on the noise figure with a second fault entry on it. The design
        is never made noisier to catch the fault.
      - Not built yet: the ``noise`` bench and both input_pair_half entries
-       (comparator step).
+       (comparator step). The pair that the fault halves will be drawn by
+       ``alrun.primitives.pair``, signed off today in the ``abba_pair`` test
+       cell (drc, lvs, pex in ``signoff run signoff/sar10.toml``).
    * - DR-8
      - The CI budget did not close (70 to 160 CPU-minutes against 80).
      - medium
@@ -95,6 +97,16 @@ Findings
        counts for every bench and a CPU-minute table in the plan.
      - CI wall time of a clean clone, given in each closing note. The
        simulation benches that the table budgets are not built yet.
+
+Primitives
+----------
+
+No finding of the review concerns the MOS finger, the ABBA pair, the mirror or
+the guard rings directly. They are held by the sign-off of their test cells
+(``nfet_finger``, ``pfet_finger``, ``abba_pair`` and ``nmos_mirror``: drc, lvs
+and pex), by ``tests/test_mos.py`` and ``tests/test_guard_check.py``, and by the
+guard_ring_deleted fault, which ``signoff run`` plants and the guard-ring check
+must catch.
 
 Items found sound
 -----------------

@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from alrun import tech
+from alrun.draw import draw_box, draw_text, label
 from alrun.sar.search import Search
 
 VSS = "VSS"
@@ -277,23 +278,6 @@ class UnitGeometry:
         x = tech.snap(plate.right + tech.CAPM_OTHER_MET3_SPACE + self.half)
         y = tech.snap(plate.top + tech.CAPM_OTHER_MET3_SPACE + self.half)
         return x, y
-
-
-def draw_box(cell: kdb.Cell, layout: kdb.Layout, name: str, box: kdb.DBox) -> None:
-    info = tech.LAYERS[name]
-    cell.shapes(layout.layer(info.layer, info.datatype)).insert(box)
-
-
-def draw_text(cell: kdb.Cell, layout: kdb.Layout, name: str, text: str, point: kdb.DPoint) -> None:
-    info = tech.LAYERS[name]
-    cell.shapes(layout.layer(info.layer, info.datatype)).insert(kdb.DText(text, kdb.DTrans(point.x, point.y)))
-
-
-def label(cell: kdb.Cell, layout: kdb.Layout, metal: str, text: str, box: kdb.DBox) -> None:
-    """Port label: pin shape and text on the metal's pin purpose, text also on its label purpose."""
-    draw_box(cell, layout, f"{metal}.pin", box)
-    draw_text(cell, layout, f"{metal}.pin", text, box.center())
-    draw_text(cell, layout, f"{metal}.label", text, box.center())
 
 
 def _plate_cell(layout: kdb.Layout, geometry: UnitGeometry, name: str) -> tuple[kdb.Cell, bool]:

@@ -1,0 +1,101 @@
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from alrun import tech
+from alrun.draw import cut_positions, draw_box, label
+
+TAP = tech.snap(tech.LICON + 2 * tech.LICON_DIFF_ENCLOSURE_END)  # tap, li and met1 width of the ring
+CLEARANCE = 0.4  # ring to the enclosed conductors, past difftap.3 and the implant rules
+CORNER_MARGIN = 0.2  # contacts stay this far along each side from the inner corner
+
+
+@dataclass
+class Ring:
+    kind: str  # "ptap" to VSS around nfets, "ntap" in nwell to VDD around pfets
+    net: str
+    inner: kdb.DBox  # the hole
+    outer: kdb.DBox
+
+    @property
+    def sides(self) -> list[kdb.DBox]:
+        i, o = self.inner, self.outer
+        return [
+            kdb.DBox(o.left, o.bottom, o.right, i.bottom),
+            kdb.DBox(o.left, i.top, o.right, o.top),
+            kdb.DBox(o.left, i.bottom, i.left, i.top),
+            kdb.DBox(i.right, i.bottom, o.right, i.top),
+        ]
+
+    def centre_x(self, side: str) -> float:
+        return tech.snap((self.outer.left + self.inner.left) / 2 if side == "left" else (self.inner.right + self.outer.right) / 2)
+
+
+def guard_ring(
+    layout: kdb.Layout,
+    cell: kdb.Cell,
+    around: kdb.DBox,
+    kind: str,
+    net: str,
+    clearance: float = CLEARANCE,
+) -> Ring:
+    """Closed tap ring around a box, contacted up to met1 all round and labelled with its net."""
+    if kind not in ("ptap", "ntap"):
+        raise ValueError(f"ring kind '{kind}' is not ptap or ntap")
+    inner = kdb.DBox(
+        tech.snap(around.left - clearance),
+        tech.snap(around.bottom - clearance),
+        tech.snap(around.right + clearance),
+        tech.snap(around.top + clearance),
+    )
+    outer = inner.enlarged(TAP, TAP)
+    ring = Ring(kind, net, inner, outer)
+
+    # TAP, IMPLANT, LI AND MET1
+    implant = "psdm" if kind == "ptap" else "nsdm"
+    grow = tech.IMPLANT_TAP_ENCLOSURE
+    for side in ring.sides:
+        for name in ("tap", "li1", "met1"):
+            draw_box(cell, layout, name, side)
+    implant_ring = Ring(kind, net, inner.enlarged(-grow, -grow), outer.enlarged(grow, grow))
+    for side in implant_ring.sides:
+        draw_box(cell, layout, implant, side)
+    if kind == "ntap":
+        grow = tech.NWELL_NTAP_ENCLOSURE
+        draw_box(cell, layout, "nwell", outer.enlarged(grow, grow))
+
+    # CONTACTS
+    half_tap = TAP / 2
+    lines = [
+        ("x", tech.snap(outer.bottom + half_tap), inner.left, inner.right),
+        ("x", tech.snap(outer.top - half_tap), inner.left, inner.right),
+        ("y", tech.snap(outer.left + half_tap), inner.bottom, inner.top),
+        ("y", tech.snap(outer.right - half_tap), inner.bottom, inner.top),
+    ]
+    for axis, fixed, low, high in lines:
+        for name, size, space in (("licon", tech.LICON, tech.LICON_SPACE), ("mcon", tech.MCON, tech.MCON_SPACE)):
+            for along in cut_positions(low + CORNER_MARGIN, high - CORNER_MARGIN, size, space):
+                x, y = (along, fixed) if axis == "x" else (fixed, along)
+                draw_box(cell, layout, name, kdb.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+
+    bottom = ring.sides[0]
+    label(cell, layout, "met1", net, kdb.DBox(bottom.left + TAP, bottom.bottom, bottom.left + 2 * TAP, bottom.top))
+    return ring
+
+
+def tie_to_ring(layout: kdb.Layout, cell: kdb.Cell, bar: kdb.DBox, ring: Ring, side: str = "right") -> None:
+    """Run a met2 bar out to one side of the ring and drop a via onto its met1."""
+    if side not in ("left", "right"):
+        raise ValueError(f"side '{side}' is not left or right")
+    via = tech.VIAS["via"]
+    x = ring.centre_x(side)
+    reach = via.size / 2 + via.above_end
+    y = tech.snap(bar.center().y)
+    if side == "right":
+        draw_box(cell, layout, "met2", kdb.DBox(bar.right - tech.GRID, bar.bottom, tech.snap(x + reach), bar.top))
+    else:
+        draw_box(cell, layout, "met2", kdb.DBox(tech.snap(x - reach), bar.bottom, bar.left + tech.GRID, bar.top))
+    half = via.size / 2
+    draw_box(cell, layout, "via", kdb.DBox(x - half, y - half, x + half, y + half))
