@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from alrun import tech
-from alrun.checks import CheckError
+from alrun.checks import CheckError, load_flat
 from alrun.primitives.capacitor import VSS, group_counts
 from alrun.sar.search import JumpVectorError, search
 
@@ -113,18 +113,7 @@ _CONNECT = (("met1", "via", "met2"), ("met2", "via2", "met3"))
 
 def units_from_layout(gds: pathlib.Path, cell_name: str) -> tuple[list[Unit], float]:
     """Every capm square of the cell and the label of the bottom-plate net under it."""
-    if not gds.is_file():
-        raise CheckError(f"layout {gds} not found")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise CheckError(f"layout {gds} cannot be read: {error}") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise CheckError(f"cell {cell_name} not in {gds}")
-    # flat, so that every probe answers with a net of the top cell
-    cell.flatten(True)
+    layout, cell = load_flat(gds, cell_name)
 
     def index(name):
         info = tech.LAYERS[name]

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from alrun import tech
-from alrun.checks import CheckError
+from alrun.checks import CheckError, load_flat
 
 RING_OF = {"nfet": "p+", "pfet": "n+"}
 _CONDUCTORS = ("tap", "licon", "li1", "mcon", "met1")
@@ -126,21 +126,6 @@ def judge_device(kind: str, gate: kdb.Box, island: kdb.Region, rings: list[Ring]
 
 
 # LAYOUT
-def load(gds: pathlib.Path, cell_name: str) -> tuple[kdb.Layout, kdb.Cell]:
-    if not gds.is_file():
-        raise CheckError(f"layout {gds} not found")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise CheckError(f"layout {gds} cannot be read: {error}") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise CheckError(f"cell {cell_name} not in {gds}")
-    cell.flatten(True)
-    return layout, cell
-
-
 def labelled_rings(layout: kdb.Layout, cell: kdb.Cell, indexes: dict[str, int | None], rings: dict[str, kdb.Region]) -> list[Ring]:
     """Every tap ring with the texts on its net."""
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
@@ -185,7 +170,7 @@ def labelled_rings(layout: kdb.Layout, cell: kdb.Cell, indexes: dict[str, int | 
 
 
 def check_layout(gds: pathlib.Path, cell_name: str, vss: str = "VSS", vdd: str = "VDD") -> Report:
-    layout, cell = load(gds, cell_name)
+    layout, cell = load_flat(gds, cell_name)
     indexes = {}
     for name in ("diff", "tap", "poly", "nwell", "nsdm", "psdm") + _CONDUCTORS[1:] + _TEXTS:
         info = tech.LAYERS[name]

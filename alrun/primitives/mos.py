@@ -271,6 +271,6 @@ def mos_finger(
 ) -> Device:
     """fingers parallel devices with shared source and drain (nets D, G, S)."""
     if fingers < 1:
-        raise ValueError(f"{fingers} fingers")
+        raise ValueError(f"a row needs at least one finger, not {fingers} fingers")
     regions = ["S" if i % 2 == 0 else "D" for i in range(fingers + 1)]
     return finger_row(layout, name, kind, w, l, ["G"] * fingers, regions, gate_side)
