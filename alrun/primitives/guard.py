@@ -5,11 +5,22 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from alrun import tech
-from alrun.draw import cut_positions, draw_box, label
+from alrun.draw import cut_positions, draw_box, label, square
 
 TAP = tech.snap(tech.LICON + 2 * tech.LICON_DIFF_ENCLOSURE_END)  # tap, li and met1 width of the ring
 CLEARANCE = 0.4  # ring to the enclosed conductors, past difftap.3 and the implant rules
 CORNER_MARGIN = 0.2  # contacts stay this far along each side from the inner corner
+
+
+def frame(inner: kdb.DBox, outer: kdb.DBox) -> list[kdb.DBox]:
+    """Bottom, top, left and right sides of the frame between two boxes."""
+    i, o = inner, outer
+    return [
+        kdb.DBox(o.left, o.bottom, o.right, i.bottom),
+        kdb.DBox(o.left, i.top, o.right, o.top),
+        kdb.DBox(o.left, i.bottom, i.left, i.top),
+        kdb.DBox(i.right, i.bottom, o.right, i.top),
+    ]
 
 
 @dataclass
@@ -21,13 +32,7 @@ class Ring:
 
     @property
     def sides(self) -> list[kdb.DBox]:
-        i, o = self.inner, self.outer
-        return [
-            kdb.DBox(o.left, o.bottom, o.right, i.bottom),
-            kdb.DBox(o.left, i.top, o.right, o.top),
-            kdb.DBox(o.left, i.bottom, i.left, i.top),
-            kdb.DBox(i.right, i.bottom, o.right, i.top),
-        ]
+        return frame(self.inner, self.outer)
 
     def centre_x(self, side: str) -> float:
         return tech.snap((self.outer.left + self.inner.left) / 2 if side == "left" else (self.inner.right + self.outer.right) / 2)
@@ -59,8 +64,7 @@ def guard_ring(
     for side in ring.sides:
         for name in ("tap", "li1", "met1"):
             draw_box(cell, layout, name, side)
-    implant_ring = Ring(kind, net, inner.enlarged(-grow, -grow), outer.enlarged(grow, grow))
-    for side in implant_ring.sides:
+    for side in frame(inner.enlarged(-grow, -grow), outer.enlarged(grow, grow)):
         draw_box(cell, layout, implant, side)
     if kind == "ntap":
         grow = tech.NWELL_NTAP_ENCLOSURE
@@ -78,7 +82,7 @@ def guard_ring(
         for name, size, space in (("licon", tech.LICON, tech.LICON_SPACE), ("mcon", tech.MCON, tech.MCON_SPACE)):
             for along in cut_positions(low + CORNER_MARGIN, high - CORNER_MARGIN, size, space):
                 x, y = (along, fixed) if axis == "x" else (fixed, along)
-                draw_box(cell, layout, name, kdb.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+                draw_box(cell, layout, name, square(x, y, size))
 
     bottom = ring.sides[0]
     label(cell, layout, "met1", net, kdb.DBox(bottom.left + TAP, bottom.bottom, bottom.left + 2 * TAP, bottom.top))
@@ -97,5 +101,4 @@ def tie_to_ring(layout: kdb.Layout, cell: kdb.Cell, bar: kdb.DBox, ring: Ring, s
         draw_box(cell, layout, "met2", kdb.DBox(bar.right - tech.GRID, bar.bottom, tech.snap(x + reach), bar.top))
     else:
         draw_box(cell, layout, "met2", kdb.DBox(tech.snap(x - reach), bar.bottom, bar.left + tech.GRID, bar.top))
-    half = via.size / 2
-    draw_box(cell, layout, "via", kdb.DBox(x - half, y - half, x + half, y + half))
+    draw_box(cell, layout, "via", square(x, y, via.size))

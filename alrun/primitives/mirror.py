@@ -2,7 +2,7 @@ from __future__ import annotations
 
 import klayout.db as kdb
 
-from alrun.primitives.mos import Device, finger_row
+from alrun.primitives.mos import Device, finger_row, unit_row
 
 
 def unit_order(reference: int, output: int) -> list[str]:
@@ -35,11 +35,6 @@ def current_mirror(
     net, joined by the row's strap.
     """
     diode, output, source = nets
-    gates: list[str | None] = [None]
-    regions = [source, source]
-    for unit in unit_order(*ratio):
-        gates += [diode, diode]
-        regions += [diode if unit == "R" else output, source]
-    gates.append(None)
-    regions.append(source)
+    units = [(diode, diode if unit == "R" else output) for unit in unit_order(*ratio)]
+    gates, regions = unit_row(units, source)
     return finger_row(layout, name, kind, w, l, gates, regions)

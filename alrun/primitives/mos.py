@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from alrun import tech
-from alrun.draw import cut_positions, draw_box
+from alrun.draw import cut_positions, draw_box, square
 
 KINDS = {
     "nfet": "sky130_fd_pr__nfet_01v8_lvt",
@@ -184,15 +184,15 @@ def finger_row(
     bar_y = {net: tech.snap(first - j * BAR_PITCH) for j, net in enumerate(sd_nets)}
     for x, net in zip(region_x, regions):
         for y in licon_ys:
-            box("licon", x - licon / 2, y - licon / 2, x + licon / 2, y + licon / 2)
+            draw_box(cell, layout, "licon", square(x, y, licon))
         box("li1", x - tech.LI_WIDTH / 2, li_low, x + tech.LI_WIDTH / 2, li_high)
         for y in mcon_ys:
-            box("mcon", x - tech.MCON / 2, y - tech.MCON / 2, x + tech.MCON / 2, y + tech.MCON / 2)
+            draw_box(cell, layout, "mcon", square(x, y, tech.MCON))
         y = bar_y[net]
         low = min(mcon_ys[0] - tech.MCON / 2 - tech.MET1_MCON_ENCLOSURE_END, y - VIA_REACH)
         high = max(mcon_ys[-1] + tech.MCON / 2 + tech.MET1_MCON_ENCLOSURE_END, y + VIA_REACH)
         box("met1", x - MET1_STRIP / 2, low, x + MET1_STRIP / 2, high)
-        _via(box, x, y)
+        draw_box(cell, layout, "via", square(x, y, tech.VIAS["via"].size))
     for net in sd_nets:
         xs = region_x if even_bars else [x for x, n in zip(region_x, regions) if n == net]
         device.bars.setdefault(net, []).append(_bar(box, min(xs), max(xs), bar_y[net]))
@@ -210,7 +210,7 @@ def finger_row(
                     box("met1", x - MET1_STRIP / 2, w + stub_base, x + MET1_STRIP / 2, y + VIA_REACH)
                 else:
                     box("met1", x - MET1_STRIP / 2, y - VIA_REACH, x + MET1_STRIP / 2, -stub_base)
-                _via(box, x, y)
+                draw_box(cell, layout, "via", square(x, y, tech.VIAS["via"].size))
             reach = live_x if even_bars else xs
             device.bars.setdefault(net, []).append(_bar(box, min(reach), max(reach), y))
 
@@ -236,11 +236,6 @@ def _side(side: int, w: float, low: float, high: float) -> tuple[float, float]:
     return -high, -low
 
 
-def _via(box, x: float, y: float) -> None:
-    size = tech.VIAS["via"].size
-    box("via", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
 def _bar(box, x_low: float, x_high: float, y: float) -> kdb.DBox:
     bar = kdb.DBox(tech.snap(x_low - VIA_REACH), tech.snap(y - BAR / 2), tech.snap(x_high + VIA_REACH), tech.snap(y + BAR / 2))
     box("met2", bar.left, bar.bottom, bar.right, bar.top)
@@ -258,6 +253,20 @@ def _conductor_box(layout: kdb.Layout, cell: kdb.Cell) -> kdb.DBox:
         if index is not None:
             result += cell.dbbox_per_layer(index)
     return result
+
+
+def unit_row(units: list[tuple[str, str]], source: str) -> tuple[list[str | None], list[str]]:
+    """Gates and S/D nets of a row of two-finger units (gate, drain), each around its own drain.
+
+    Every unit boundary is the source, and a dummy finger at each end is tied
+    to the source beside it.
+    """
+    gates: list[str | None] = [None]
+    regions = [source, source]
+    for gate, drain in units:
+        gates += [gate, gate]
+        regions += [drain, source]
+    return gates + [None], regions + [source]
 
 
 def mos_finger(

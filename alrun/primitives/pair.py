@@ -2,7 +2,7 @@ from __future__ import annotations
 
 import klayout.db as kdb
 
-from alrun.primitives.mos import Device, finger_row
+from alrun.primitives.mos import Device, finger_row, unit_row
 
 
 def abba_pair(
@@ -24,15 +24,8 @@ def abba_pair(
     if fingers < 4 or fingers % 4:
         raise ValueError(f"an ABBA pair needs a multiple of 4 fingers a side, not {fingers}")
     drain_a, drain_b, gate_a, gate_b, source = nets
-    units = ["A", "B", "B", "A"] * (fingers // 4)
-    gates: list[str | None] = [None]
-    regions = [source, source]
-    for unit in units:
-        gate, drain = (gate_a, drain_a) if unit == "A" else (gate_b, drain_b)
-        gates += [gate, gate]
-        regions += [drain, source]
-    gates.append(None)
-    regions.append(source)
+    pattern = [(gate_a, drain_a), (gate_b, drain_b), (gate_b, drain_b), (gate_a, drain_a)]
+    gates, regions = unit_row(pattern * (fingers // 4), source)
     # A contacted on top and B below, drain bars above and below the source bar,
     # every bar over the whole row: each side sees the same wiring
     return finger_row(
