@@ -2,7 +2,7 @@ VENV := .venv
 PYTHON := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 export PYTHONPATH := $(CURDIR)
 
-CELLS := cdac_example sar10_array nfet_finger pfet_finger abba_pair nmos_mirror
+CELLS := cdac_example sar10_dac nfet_finger pfet_finger abba_pair nmos_mirror
 RINGED := nfet_finger pfet_finger abba_pair nmos_mirror
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find alrun -name '*.py')
@@ -10,7 +10,7 @@ SOURCES := $(shell find alrun -name '*.py')
 SAR10_JUMPS := 512,142,172,79,57,30,16,8,4,2,1
 EXAMPLE_JUMPS := 8,3,2,1,1
 
-.PHONY: all gds setup test signoff demo check-centroid check-guard clean
+.PHONY: all gds setup test signoff demo checks check-centroid check-guard check-shield check-coupling route-report schematics clean
 
 all: gds
 
@@ -34,11 +34,26 @@ test: setup
 	$(VENV)/bin/python -m pytest -q tests
 
 check-centroid: gds
-	$(PYTHON) -m alrun.checks.centroid build/gds/sar10_array.gds sar10_array --bits 10 --jumps $(SAR10_JUMPS)
+	$(PYTHON) -m alrun.checks.centroid build/gds/sar10_dac.gds sar10_dac --bits 10 --jumps $(SAR10_JUMPS)
 	$(PYTHON) -m alrun.checks.centroid build/gds/cdac_example.gds cdac_example --bits 4 --jumps $(EXAMPLE_JUMPS) --off-centre AU,SU
 
 check-guard: gds
 	set -e; for cell in $(RINGED); do $(PYTHON) -m alrun.checks.guard build/gds/$$cell.gds $$cell; done
+
+check-shield: gds
+	$(PYTHON) -m alrun.checks.shield build/gds/sar10_dac.gds sar10_dac
+
+check-coupling: gds
+	$(PYTHON) -m alrun.checks.coupling build/gds/sar10_dac.gds sar10_dac --bits 10 --jumps $(SAR10_JUMPS)
+
+checks: check-centroid check-guard check-shield check-coupling
+
+route-report: setup
+	$(PYTHON) -m alrun.route
+
+# SCHEMATICS
+schematics:
+	$(PYTHON) tools/sar10_dac_schematic.py cells/sar10_dac.spice
 
 signoff: all
 	signoff run signoff/sar10.toml

@@ -114,6 +114,28 @@ VIAS = {
     "via4": ViaRule(0.80, 0.80, 0.190, 0.190, 0.310, 0.310),
 }
 
+# ROUTING GRID
+# A via pad of the router encloses its cut by the 0.085 um end rule on every side.
+ROUTE_VIA_PAD = 0.32
+ROUTE_PITCH_OF = {layer: round(ROUTE_VIA_PAD + SPACE[layer], 6) for layer in ("met1", "met2")}
+# 0.5 um leaves room beside the 0.37 um via2 landing pads of the DAC units: 0.185 + 0.14 + 0.16
+ROUTE_PITCH = 0.5
+
+# AREA CAPACITANCE
+# aF/um2 between two metals with nothing between them (defaultoverlap, nominal style of sky130A.tech)
+OVERLAP_AF_UM2 = {
+    ("met1", "met2"): 133.86,
+    ("met1", "met3"): 34.54,
+    ("met1", "met4"): 15.03,
+    ("met1", "met5"): 9.48,
+    ("met2", "met3"): 86.19,
+    ("met2", "met4"): 20.33,
+    ("met2", "met5"): 11.34,
+    ("met3", "met4"): 84.03,
+    ("met3", "met5"): 19.63,
+    ("met4", "met5"): 68.33,
+}
+
 # FRONT END
 MOS_MIN_WIDTH = 0.42  # Magic diff/tap.2
 POLY_ENDCAP = 0.13  # Magic poly.8

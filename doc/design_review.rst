@@ -74,10 +74,14 @@ Findings
      - A ``met4`` comb parallel to the channels, joined outside the array away
        from the switches, and an overlap check of each group's top-plate
        coupling against its unit share within 4 fF.
-     - The comb is drawn in ``cdac_example`` and ``sar10_array`` (stripes over
-       the unit columns, bar above the dummy ring; built by ``make gds``). The
-       router overlap test and the linearity bench are not built yet (router
-       and linearity steps).
+     - ``sar10_dac`` draws the comb over the unit columns, joined above the
+       dummy ring, and routes the bottom plates clear of it (drc, lvs, pex in
+       ``signoff run signoff/sar10.toml``). ``make check-coupling`` holds each
+       group's area coupling to the top plate within 4 fF of its share (worst
+       S3, -0.049 fF). The same check on the netlist that signoff extracts
+       gives worst S3, -2.20 fF (commit COMMIT). ``tests/test_route.py``
+       checks the overlap report on crossings worked by hand. The linearity
+       bench is not built yet (linearity step).
    * - DR-7
      - Halving the input-pair W raises the noise only 1.2 to 1.4 times, so the
        input_pair_half fault would not fail the 250 uV row, and ``trnoise``
@@ -107,6 +111,12 @@ the guard rings directly. They are held by the sign-off of their test cells
 and pex), by ``tests/test_mos.py`` and ``tests/test_guard_check.py``, and by the
 guard_ring_deleted fault, which ``signoff run`` plants and the guard-ring check
 must catch.
+
+The router and the shield carry no finding of their own. They are held by
+``tests/test_route.py`` (routes compared with hand drawings, nets that cannot
+fit, spacing between nets), ``tests/test_shield_check.py`` and the
+top_bottom_short fault, which joins one A7 plate to the comb and must fail LVS
+of ``sar10_dac``.
 
 Items found sound
 -----------------

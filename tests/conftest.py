@@ -4,6 +4,7 @@ import klayout.db as kdb
 import pytest
 
 from alrun import tech
+from alrun.cells.dac import sar10_dac
 
 
 def write_cell(generator, path: pathlib.Path, **options) -> pathlib.Path:
@@ -20,3 +21,9 @@ def write(tmp_path):
         return write_cell(generator, tmp_path / name, **options)
 
     return _write
+
+
+@pytest.fixture(scope="session")
+def sar10_dac_gds(tmp_path_factory):
+    # the routed array takes about 12 s to build, so one copy serves the whole session
+    return write_cell(sar10_dac, tmp_path_factory.mktemp("sar10_dac") / "sar10_dac.gds")

@@ -4,6 +4,7 @@ import klayout.db as kdb
 import pytest
 
 from alrun import tech
+from tests.drawing import draw, write_top as write_case
 from alrun.checks import CheckError
 from alrun.checks.guard import check_layout, main
 
@@ -11,13 +12,6 @@ IMPLANT = {"nfet": "nsdm", "pfet": "psdm", "p+": "psdm", "n+": "nsdm"}
 
 
 # DRAWING
-def draw(top, name, *boxes):
-    info = tech.LAYERS[name]
-    shapes = top.shapes(top.layout().layer(info.layer, info.datatype))
-    for box in boxes:
-        shapes.insert(kdb.DBox(*box))
-
-
 def frame(x1, y1, x2, y2, width):
     return [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2), (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)]
 
@@ -58,15 +52,7 @@ def ring(top, kind, half=2.0, x=0.0, y=0.0, label="auto", layer="met1.pin", gap=
 
 
 def write_top(tmp_path, *parts, name="guard_case"):
-    """Write a cell drawn by each part in turn; a part is a function of the top cell."""
-    layout = kdb.Layout()
-    layout.dbu = tech.DBU
-    top = layout.create_cell(name)
-    for part in parts:
-        part(top)
-    path = tmp_path / f"{name}.gds"
-    layout.write(str(path))
-    return path
+    return write_case(tmp_path, *parts, name=name)
 
 
 def nfet_in_vss_ring(top):

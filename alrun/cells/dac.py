@@ -3,7 +3,10 @@ from __future__ import annotations
 import klayout.db as kdb
 
 from alrun import tech
+from alrun.draw import square
 from alrun.primitives.capacitor import (
+    VSS,
+    ArrayFrame,
     Placement,
     UnitGeometry,
     common_centroid,
@@ -13,6 +16,7 @@ from alrun.primitives.capacitor import (
     label,
     unit_side,
 )
+from alrun.route import Blockage, Grid, Pin, Router, Routing
 from alrun.sar.search import search
 
 EXAMPLE_JUMPS = (8, 3, 2, 1, 1)
@@ -98,7 +102,160 @@ def sar10_array(layout: kdb.Layout, placement: Placement | None = None) -> kdb.C
     return cell
 
 
+# ROUTED SAR10 DAC
+TOP = "TOP"
+PIN_DROP = 3.0  # from the lowest routing track to the lower edge of the cell
+SHIELD_OVERLAP = 0.255  # met5 over the capm edges on each side of a row gap
+TIE_PAD = 1.18  # met4 landing of the shield ties: via4 plus 0.19 um on each side
+
+
+def sar10_pin_order(placement: Placement) -> list[str]:
+    """Group pins along the lower edge: adder groups from A2, the unit groups, subtractor groups back to S2."""
+    steps = sorted({int(g[1:]) for g in placement.counts if g[1:].isdigit()})
+    return [f"A{k}" for k in steps] + ["AU", "SU"] + [f"S{k}" for k in reversed(steps)]
+
+
+def sar10_pitch() -> tuple[float, float]:
+    """Closest unit pitch that is a whole number of routing tracks, so every unit lands on the same tracks."""
+    minimum = _geometry().min_pitch()
+    return tuple(tech.snap(-(-value // tech.ROUTE_PITCH) * tech.ROUTE_PITCH) for value in minimum)
+
+
+def sar10_dac(layout: kdb.Layout, placement: Placement | None = None) -> kdb.Cell:
+    """The sar10 array with its bottom plates routed to one pin per group and its top plate under a VSS shield."""
+    return draw_sar10_dac(layout, placement)[0]
+
+
+def draw_sar10_dac(layout: kdb.Layout, placement: Placement | None = None) -> tuple[kdb.Cell, Routing]:
+    cell = layout.create_cell("sar10_dac")
+    placement = placement or sar10_placement()
+    frame = draw_array(layout, cell, placement, _geometry(), sar10_pitch(), top_net=TOP, label_top=False)
+    routing = route_bottom_plates(layout, frame, cell)
+    routing.draw(layout, cell)
+    _group_pins(layout, cell, frame, routing)
+    _top_pin_and_shield(layout, cell, frame)
+    return cell, routing
+
+
+def _routing_grid(frame: ArrayFrame) -> Grid:
+    """Tracks through the via2 landing of every unit, from the left ring to the right ring, below the ring to the top row."""
+    pitch = tech.ROUTE_PITCH
+    via = frame.geometry.via2.center()
+    ring = frame.ring_box
+    columns_left = int((via.x - ring.left) // pitch)
+    rows_below = int((via.y - ring.bottom) // pitch) + 6
+    origin = kdb.DPoint(tech.snap(via.x - columns_left * pitch), tech.snap(via.y - rows_below * pitch))
+    top_row = frame.centres[(0, frame.placement.rows - 1)].y + frame.geometry.plate.top
+    columns = int((ring.right - origin.x) // pitch) + 1
+    rows = int((top_row - origin.y) // pitch) + 1
+    return Grid(origin, columns, rows)
+
+
+def exposed_top_plate(layout: kdb.Layout, cell: kdb.Cell) -> kdb.Region:
+    """met4 of the top-plate comb with no met3 beneath it: where a bottom-plate wire would face the top plate."""
+    comb = kdb.Region(cell.begin_shapes_rec(layout.layer(*_info("met4"))))
+    plates = kdb.Region(cell.begin_shapes_rec(layout.layer(*_info("met3"))))
+    return (comb - plates).merged()
+
+
+def _info(name: str) -> tuple[int, int]:
+    layer = tech.LAYERS[name]
+    return layer.layer, layer.datatype
+
+
+def route_bottom_plates(layout: kdb.Layout, frame: ArrayFrame, cell: kdb.Cell) -> Routing:
+    """Route each group from its unit landings to its pin on the lower edge, clear of the exposed comb."""
+    placement, geometry = frame.placement, frame.geometry
+    grid = _routing_grid(frame)
+    via = geometry.via2.center()
+    blockages = []
+
+    # KEEP-OUTS UNDER THE COMB
+    exposed = exposed_top_plate(layout, cell)
+    for polygon in exposed.each():
+        box = polygon.bbox().to_dtype(layout.dbu)
+        for layer in grid.layers:
+            blockages.append(Blockage(layer, box))
+
+    # UNIT LANDINGS
+    nets: dict[str, list[Pin]] = {}
+    order = sar10_pin_order(placement)
+    edge_y = grid.y(0)
+    left, right = frame.ring_box.left, frame.ring_box.right
+    spacing = (right - left) / len(order)
+    for index, group in enumerate(order):
+        x = left + (index + 0.5) * spacing
+        column = round((x - grid.origin.x) / grid.pitch)
+        nets[group] = [Pin(group, "met2", grid.x(column), edge_y)]
+    for grid_cell, group in sorted(placement.cells.items()):
+        centre = frame.centres[grid_cell]
+        x, y = tech.snap(centre.x + via.x), tech.snap(centre.y + via.y)
+        nets[group].append(Pin(group, "met2", x, y))
+        pad = geometry.via2_pad.moved(centre.x, centre.y)
+        blockages.append(Blockage("met2", pad, group))
+
+    router = Router(grid, blockages)
+    return router.route(nets)
+
+
+def _group_pins(layout: kdb.Layout, cell: kdb.Cell, frame: ArrayFrame, routing: Routing) -> None:
+    grid = routing.grid
+    half = tech.WIDTH["met2"] / 2
+    bottom = tech.snap(grid.y(0) - PIN_DROP)
+    for group in sar10_pin_order(frame.placement):
+        first = min(routing.nets[group].nodes, key=lambda n: (n[2], n[1]))
+        x = grid.x(first[1])
+        stub = kdb.DBox(x - half, bottom, x + half, grid.y(0))
+        draw_box(cell, layout, "met2", stub)
+        label(cell, layout, "met2", group, kdb.DBox(x - half, bottom, x + half, bottom + 0.5))
+
+
+def _top_pin_and_shield(layout: kdb.Layout, cell: kdb.Cell, frame: ArrayFrame) -> None:
+    placement, geometry = frame.placement, frame.geometry
+    bar = frame.top_bar
+    half = geometry.half
+
+    # TOP-PLATE PIN
+    centre_x = tech.snap((bar.left + bar.right) / 2)
+    width = bar.height()
+    top_edge = tech.snap(bar.top + 2.0)
+    stub = kdb.DBox(tech.snap(centre_x - width / 2), bar.top, tech.snap(centre_x + width / 2), top_edge)
+    draw_box(cell, layout, "met4", stub)
+    label(cell, layout, "met4", TOP, kdb.DBox(stub.left, top_edge - width, stub.right, top_edge))
+
+    # SHIELD
+    left_ring = frame.centres[(0, 0)].x - frame.pitch[0]
+    right_ring = frame.centres[(placement.cols - 1, 0)].x + frame.pitch[0]
+    shield_left, shield_right = tech.snap(left_ring - 1.2), tech.snap(right_ring + 1.2)
+    rows = [frame.centres[(0, r)].y for r in range(placement.rows)]
+    gaps = [tech.snap((a + b) / 2) for a, b in zip(rows, rows[1:])]
+    for row_y, next_y in zip(rows, rows[1:]):
+        strip = kdb.DBox(shield_left, tech.snap(row_y + half - SHIELD_OVERLAP), shield_right, tech.snap(next_y - half + SHIELD_OVERLAP))
+        draw_box(cell, layout, "met5", strip)
+    cover = kdb.DBox(shield_left, tech.snap(rows[-1] + half - SHIELD_OVERLAP), shield_right, top_edge)
+    draw_box(cell, layout, "met5", cover)
+
+    # SHIELD TIES TO THE DUMMY RING
+    ring_gap = tech.snap((rows[-1] + rows[-1] + frame.pitch[1]) / 2)
+    for y in gaps + [ring_gap]:
+        for x in (left_ring, right_ring):
+            _shield_tie(layout, cell, x, y)
+    label(cell, layout, "met5", VSS, kdb.DBox(cover.left, cover.top - 1.6, cover.left + 1.6, cover.top))
+
+
+def _shield_tie(layout: kdb.Layout, cell: kdb.Cell, x: float, y: float) -> None:
+    """via3 from the ring's met3 to a met4 landing, and via4 up to the shield."""
+    via3 = tech.VIAS["via3"]
+    offset = (via3.size + via3.space) / 2
+    for dx in (-offset, offset):
+        for dy in (-offset, offset):
+            draw_box(cell, layout, "via3", square(x + dx, y + dy, via3.size))
+    draw_box(cell, layout, "met4", square(x, y, TIE_PAD))
+    draw_box(cell, layout, "via4", square(x, y, tech.VIAS["via4"].size))
+
+
 GENERATORS = {
     "cdac_example": cdac_example,
     "sar10_array": sar10_array,
+    "sar10_dac": sar10_dac,
 }

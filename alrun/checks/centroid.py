@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from alrun import tech
-from alrun.checks import CheckError, load_flat
+from alrun.checks import CheckError, load_flat, parse_jumps, parse_list, run
 from alrun.primitives.capacitor import VSS, group_counts
 from alrun.sar.search import JumpVectorError, search
 
@@ -187,13 +187,6 @@ def check_layout(gds: pathlib.Path, cell: str, jumps, n_bits: int, off_centre: t
     return judge(units, group_counts(plan), off_centre, dbu)
 
 
-def _parse_list(text: str, name: str) -> list[str]:
-    items = [t.strip() for t in text.split(",")]
-    if not text.strip() or any(not t for t in items):
-        raise CheckError(f"--{name} '{text}' is not a comma-separated list")
-    return items
-
-
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="centroid check of a drawn capacitor array")
     parser.add_argument("gds", type=pathlib.Path)
@@ -202,21 +195,14 @@ def main(argv=None) -> int:
     parser.add_argument("--jumps", required=True, help="J as comma-separated integers")
     parser.add_argument("--off-centre", default="", help="one-unit groups that sit off centre by design")
     args = parser.parse_args(argv)
-    try:
-        jumps = []
-        for item in _parse_list(args.jumps, "jumps"):
-            try:
-                jumps.append(int(item))
-            except ValueError:
-                raise CheckError(f"jump '{item}' is not an integer") from None
-        off_centre = tuple(_parse_list(args.off_centre, "off-centre")) if args.off_centre else ()
+
+    def judge():
+        jumps = parse_jumps(args.jumps)
+        off_centre = tuple(parse_list(args.off_centre, "off-centre")) if args.off_centre else ()
         report = check_layout(args.gds, args.cell, jumps, args.bits, off_centre)
-    except CheckError as error:
-        print(f"centroid: error: {error}")
-        print("CENTROID FAIL: the layout could not be judged")
-        return 2
-    print("\n".join(report.lines()))
-    return 0 if not report.failures else 1
+        return report.lines(), not report.failures
+
+    return run("centroid", judge)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from alrun import tech
-from alrun.checks import CheckError, load_flat
+from alrun.checks import CheckError, load_flat, run
 
 RING_OF = {"nfet": "p+", "pfet": "n+"}
 _CONDUCTORS = ("tap", "licon", "li1", "mcon", "met1")
@@ -216,14 +216,12 @@ def main(argv=None) -> int:
     parser.add_argument("--vss", default="VSS", help="net of the p+ rings")
     parser.add_argument("--vdd", default="VDD", help="net of the n+ rings")
     args = parser.parse_args(argv)
-    try:
+
+    def judge():
         report = check_layout(args.gds, args.cell, args.vss, args.vdd)
-    except CheckError as error:
-        print(f"guard: error: {error}")
-        print("GUARD FAIL: the layout could not be judged")
-        return 2
-    print("\n".join(report.lines()))
-    return 0 if not report.failures else 1
+        return report.lines(), not report.failures
+
+    return run("guard", judge)
 
 
 if __name__ == "__main__":

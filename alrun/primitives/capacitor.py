@@ -335,6 +335,7 @@ def draw_array(
     pitch: tuple[float, float] | None = None,
     top_net: str = "TOP",
     bar_width: float = 1.0,
+    label_top: bool = True,
 ) -> ArrayFrame:
     """Units in their grid cells, the dummy ring on VSS and the met4 top-plate comb.
 
@@ -386,5 +387,6 @@ def draw_array(
         x = centre(col, 0).x
         draw_box(cell, layout, "met4", kdb.DBox(x + left, centre(col, 0).y - geometry.half, x + right, bar.top))
     draw_box(cell, layout, "met4", bar)
-    label(cell, layout, "met4", top_net, kdb.DBox(bar.left, bar.bottom, bar.left + bar_width, bar.top))
+    if label_top:
+        label(cell, layout, "met4", top_net, kdb.DBox(bar.left, bar.bottom, bar.left + bar_width, bar.top))
     return ArrayFrame(placement, geometry, pitch, centres, ring_box, bar)

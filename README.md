@@ -41,11 +41,15 @@ specification that is not met and every part that is not built yet.
 | cell | contents | signed off |
 |---|---|---|
 | `cdac_example` | 16 units of J = (8, 3, 2, 1, 1) in common centroid, dummy ring on VSS, met4 top-plate comb, bottom plates strapped to one pin per group | drc, lvs, pex |
-| `sar10_array` | 32 x 32 units of the sar10 J, dummy ring, met4 comb; bottom plates labelled but not wired | no (the router wires it) |
+| `sar10_dac` | 32 x 32 units of the sar10 J in common centroid, dummy ring on VSS, bottom plates routed by group to 22 pins on the lower edge, met4 top-plate comb joined along the upper edge to the `TOP` pin, met5 shield on VSS over the comb outside the units | drc, lvs, pex |
 | `nfet_finger` | `nfet_01v8_lvt`, 4 fingers of 1 um / 0.35 um, gate contacted on both sides, p+ ring on VSS | drc, lvs, pex |
 | `pfet_finger` | `pfet_01v8_lvt`, 3 fingers of 2 um / 0.35 um in nwell, n+ ring on VDD | drc, lvs, pex |
 | `abba_pair` | `nfet_01v8_lvt` pair in ABBA order, 4 fingers of 2 um / 0.35 um a side, a dummy at each end, p+ ring | drc, lvs, pex |
 | `nmos_mirror` | 1:4 `nfet_01v8_lvt` mirror, fingers of 2 um / 1 um, diode device in the middle, dummies, p+ ring tied to the sources | drc, lvs, pex |
+
+The unrouted `sar10_array` (bottom plates only labelled) is still drawn by
+`alrun.cells.dac` as a fast case for the centroid tests, but `make all` no
+longer builds it.
 
 The unit is a 3.01 um square `cap_mim_m3_1`. The kit model gives 19.97 fF at
 tt, both from its formula (2 fF/um2 over the plate grown by 0.15 um) and in the ngspice
@@ -63,14 +67,79 @@ and are dropped by LVS as shorted devices, so the schematics leave them out.
 `alrun.primitives.guard` draws the closed tap rings, contacted up to met1 all
 round.
 
+## Routed DAC
+
+`sar10_dac` places its units at a pitch of 5.0 um by 4.5 um, a whole number of
+0.5 um routing tracks, so that the via2 landing of every unit sits on a track
+crossing. `alrun.route` routes the 22 bottom-plate groups on met1 (across) and
+met2 (along) under the met3 plates, where the plates screen them from the top
+plate. The comb's met4 stripes cross the gaps between unit rows with no plate
+beneath them, and those stretches are keep-outs for both routing layers, so no
+bottom-plate wire faces the top plate outside its own unit. The router is a
+maze router on the track grid. Each net grows from its pin on the lower edge
+and takes its units nearest first. A pin walled in by nets already routed is
+reached through them, and those nets are ripped up and routed again. A net
+that still has no path is an error that names it. The schematic
+`cells/sar10_dac.spice` is written by `tools/sar10_dac_schematic.py` from the
+jump vector (`make schematics`), one line per unit, and a test keeps the
+committed file equal to its output.
+
+The comb joins along the upper edge into the `TOP` pin at the middle of that
+edge. A met5 strip on VSS covers every row gap and a met5 sheet covers the comb
+above the top row, each tied down to the dummy ring through via4 and via3 at
+both ends. The shield adds 260 fF of area capacitance from the top plate to
+VSS (246 fF from the met4 comb and 14 fF from the capm edges, in the router
+report), about 1.3 % of the array.
+
+| figure | value | run |
+|---|---|---|
+| area | 27139 um2 (168.6 um x 161.0 um) | `signoff run signoff/sar10.toml`, commit COMMIT |
+| routed wire | 14978 um on met1 and met2, 1264 vias, 3 rip-ups | `make route-report`, commit COMMIT |
+| wiring capacitance of the cell | 4132 fF | signoff pex, commit COMMIT |
+| groups to top plate, area overlaps | 37.95 fF in all, worst group S3 at -0.049 fF from its share | `make check-coupling`, commit COMMIT |
+| groups to top plate, Magic extraction | 914 fF in all, worst group S3 at -2.20 fF from its share | `alrun.checks.coupling ... --extracted build/signoff/sar10/netlists/sar10_dac.spice` after signoff, commit COMMIT |
+| top plate to VSS, Magic extraction | 693 fF | the same netlist |
+
+The area figure counts only plate margins under the stripes (0.0376 fF a unit,
+which `tests/test_coupling_check.py` compares with the hand value 2 x 1.6 um x
+0.14 um x 84.03 aF/um2). Magic adds the fringe of every plate edge to the
+stripes and the capm, about 0.89 fF a unit. Units at the edge of the array see
+less of it, so the large groups, which hold most edge units, sit about 2 fF
+under their share. Both figures are within the 4 fF (0.2 LSB) that the plan
+allows a group. Neither is a weight yet. The linearity bench will take the
+weights from AC runs of the extracted netlist.
+
 ## Checks
 
 `python -m alrun.checks.centroid GDS CELL --bits N --jumps J` judges the
 centroid of every weight group on a drawn array (`make check-centroid` runs it
-on both arrays). `python -m alrun.checks.guard GDS CELL` finds every MOS gate
+on `cdac_example` and `sar10_dac`). `python -m alrun.checks.guard GDS CELL` finds every MOS gate
 of a drawn cell and passes it only inside a closed p+ ring on VSS (nfet) or n+
 ring in nwell on VDD (pfet), the net read from the labels connected to the ring
-(`make check-guard` runs it on the four transistor cells). Cases our tests hold
+(`make check-guard` runs it on the four transistor cells).
+`python -m alrun.checks.shield GDS CELL` extracts the nets of a cell from its
+labels and passes it when every shape of the `TOP` net outside its capm lies
+under met5 of the VSS net (`make check-shield`). `python -m
+alrun.checks.coupling GDS CELL --bits N --jumps J` compares each group's
+coupling to `TOP` with its share of the total by unit count, from the area
+overlaps of the drawn layout or, with `--extracted NETLIST`, from the coupling
+capacitors of an extracted netlist, and fails a group more than 4 fF from its
+share (`make check-coupling`). The overlap table behind it is the router's
+report, `alrun.route.overlap`, which counts facing area layer pair by layer
+pair with every shape in between as a screen, and the area capacitance of the
+kit's Magic tech file. Sidewall and fringe capacitance are not in it. `make
+checks` runs all four, and CI runs it after the build.
+
+`signoff run` plants each fault of `tests/faults/` in a copy of the project and
+expects a check to fail:
+
+| fault | what the patch does | must fail |
+|---|---|---|
+| off_centroid | one A2 unit of the sar10 placement changes places with its right-hand neighbour | `make check-centroid` |
+| guard_ring_deleted | `nfet_finger` is drawn without its p+ ring | `make check-guard` |
+| top_bottom_short | a via3 and a met4 strap join one A7 bottom plate of `sar10_dac` to the comb | lvs of `sar10_dac` |
+
+Cases our tests hold
 that fail today are listed in `doc/misses.rst`, and the design review is
 tracked in `doc/design_review.rst`.
 
