@@ -10,7 +10,7 @@ SOURCES := $(shell find alrun -name '*.py')
 SAR10_JUMPS := 512,142,172,79,57,30,16,8,4,2,1
 EXAMPLE_JUMPS := 8,3,2,1,1
 
-.PHONY: all gds setup test signoff demo checks check-centroid check-guard check-shield check-coupling route-report schematics clean
+.PHONY: all gds setup test signoff demo checks check-centroid check-guard check-shield check-coupling check-coupling-extracted route-report schematics clean
 
 all: gds
 
@@ -45,6 +45,10 @@ check-shield: gds
 
 check-coupling: gds
 	$(PYTHON) -m alrun.checks.coupling build/gds/sar10_dac.gds sar10_dac --bits 10 --jumps $(SAR10_JUMPS)
+
+# reads the netlist that signoff extracts, so it runs after signoff
+check-coupling-extracted:
+	$(PYTHON) -m alrun.checks.coupling build/gds/sar10_dac.gds sar10_dac --bits 10 --jumps $(SAR10_JUMPS) --extracted build/signoff/sar10/netlists/sar10_dac.spice
 
 checks: check-centroid check-guard check-shield check-coupling
 

@@ -97,12 +97,13 @@ class Routing:
         """Wire boxes, via cuts and pads of every net, by layer."""
         grid = self.grid
         half = {layer: tech.WIDTH[layer] / 2 for layer in grid.layers}
-        cut = tech.VIAS["via"]
+        cut_layer = tech.VIA_BELOW[grid.layers[1]][0]
+        cut = tech.VIAS[cut_layer]
         pad = tech.ROUTE_VIA_PAD
         out: dict[str, dict[str, list[kdb.DBox]]] = {}
         for net, route in self.nets.items():
             boxes: dict[str, list[kdb.DBox]] = {layer: [] for layer in grid.layers}
-            boxes["via"] = []
+            boxes[cut_layer] = []
             for layer_index, column, row, direction in sorted(route.wires):
                 layer = grid.layers[layer_index]
                 h = half[layer]
@@ -119,7 +120,7 @@ class Routing:
                 boxes[layer].append(kdb.DBox(grid.x(column) - h, grid.y(row) - h, grid.x(column) + h, grid.y(row) + h))
             for column, row in sorted(route.vias):
                 x, y = grid.x(column), grid.y(row)
-                boxes["via"].append(square(x, y, cut.size))
+                boxes[cut_layer].append(square(x, y, cut.size))
                 for layer in grid.layers:
                     boxes[layer].append(square(x, y, pad))
             out[net] = boxes
@@ -141,9 +142,6 @@ class Routing:
         for by_layer in self.regions(layout).values():
             for layer, region in by_layer.items():
                 cell.shapes(layer_index(layout, layer)).insert(region)
-
-    def lengths(self) -> dict[str, float]:
-        return {net: route.length for net, route in self.nets.items()}
 
 
 class Router:

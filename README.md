@@ -93,14 +93,15 @@ report), about 1.3 % of the array.
 
 | figure | value | run |
 |---|---|---|
-| area | 27139 um2 (168.6 um x 161.0 um) | `signoff run signoff/sar10.toml`, commit COMMIT |
-| routed wire | 14978 um on met1 and met2, 1264 vias, 3 rip-ups | `make route-report`, commit COMMIT |
-| wiring capacitance of the cell | 4132 fF | signoff pex, commit COMMIT |
-| groups to top plate, area overlaps | 37.95 fF in all, worst group S3 at -0.049 fF from its share | `make check-coupling`, commit COMMIT |
-| groups to top plate, Magic extraction | 914 fF in all, worst group S3 at -2.20 fF from its share | `alrun.checks.coupling ... --extracted build/signoff/sar10/netlists/sar10_dac.spice` after signoff, commit COMMIT |
+| area | 27139 um2 (168.6 um x 161.0 um) | `signoff run signoff/sar10.toml`, commit 4c4ac5d |
+| routed wire | 14978 um on met1 and met2, 1264 vias, 3 rip-ups | `make route-report`, commit 4c4ac5d |
+| wiring capacitance of the cell | 4132 fF | signoff pex, commit 4c4ac5d |
+| groups to top plate, area overlaps | 37.95 fF in all, worst group S3 at -0.049 fF from its share | `make check-coupling`, commit 4c4ac5d |
+| groups to top plate, Magic extraction | 914 fF in all, worst group S3 at -2.20 fF from its share | `make check-coupling-extracted` after signoff, commit 4c4ac5d |
 | top plate to VSS, Magic extraction | 693 fF | the same netlist |
 
-The area figure counts only plate margins under the stripes (0.0376 fF a unit,
+The extraction figures come from the kit's nominal Magic coefficients, so no
+corner applies to them. The area figure counts only plate margins under the stripes (0.0376 fF a unit,
 which `tests/test_coupling_check.py` compares with the hand value 2 x 1.6 um x
 0.14 um x 84.03 aF/um2). Magic adds the fringe of every plate edge to the
 stripes and the capm, about 0.89 fF a unit. Units at the edge of the array see
@@ -128,7 +129,8 @@ share (`make check-coupling`). The overlap table behind it is the router's
 report, `alrun.route.overlap`, which counts facing area layer pair by layer
 pair with every shape in between as a screen, and the area capacitance of the
 kit's Magic tech file. Sidewall and fringe capacitance are not in it. `make
-checks` runs all four, and CI runs it after the build.
+checks` runs all four, and CI runs it after the build. CI also runs `make
+check-coupling-extracted` after signoff, on the netlist that signoff extracts.
 
 `signoff run` plants each fault of `tests/faults/` in a copy of the project and
 expects a check to fail:
