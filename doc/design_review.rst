@@ -80,8 +80,8 @@ Findings
        group's area coupling to the top plate within 4 fF of its share (worst
        S3, -0.049 fF). The same check on the netlist that signoff extracts
        gives worst S3, -2.20 fF (commit 87c7613). ``tests/test_route.py``
-       checks the overlap report on crossings worked by hand. The linearity
-       bench is not built yet (linearity step).
+       checks the overlap report against crossing areas written into the
+       test. The linearity bench is not built yet (linearity step).
    * - DR-7
      - Halving the input-pair W raises the noise only 1.2 to 1.4 times, so the
        input_pair_half fault would not fail the 250 uV row, and ``trnoise``

@@ -177,16 +177,8 @@ def route_bottom_plates(layout: kdb.Layout, frame: ArrayFrame, cell: kdb.Cell) -
         for layer in grid.layers:
             blockages.append(Blockage(layer, box))
 
-    # UNIT LANDINGS
-    nets: dict[str, list[Pin]] = {}
-    order = sar10_pin_order(placement)
-    edge_y = grid.y(0)
-    left, right = frame.ring_box.left, frame.ring_box.right
-    spacing = (right - left) / len(order)
-    for index, group in enumerate(order):
-        x = left + (index + 0.5) * spacing
-        column = round((x - grid.origin.x) / grid.pitch)
-        nets[group] = [Pin(group, "met2", grid.x(column), edge_y)]
+    # PINS ON THE LOWER EDGE, THEN THE UNIT LANDINGS
+    nets = {group: [Pin(group, "met2", x, grid.y(0))] for group, x in _edge_pins(frame, grid).items()}
     for grid_cell, group in sorted(placement.cells.items()):
         centre = frame.centres[grid_cell]
         x, y = tech.snap(centre.x + via.x), tech.snap(centre.y + via.y)
@@ -198,13 +190,23 @@ def route_bottom_plates(layout: kdb.Layout, frame: ArrayFrame, cell: kdb.Cell) -
     return router.route(nets)
 
 
+def _edge_pins(frame: ArrayFrame, grid: Grid) -> dict[str, float]:
+    """Track of each group's pin, spread evenly over the width of the ring in pin order."""
+    order = sar10_pin_order(frame.placement)
+    left, right = frame.ring_box.left, frame.ring_box.right
+    spacing = (right - left) / len(order)
+    tracks = {}
+    for index, group in enumerate(order):
+        column = round((left + (index + 0.5) * spacing - grid.origin.x) / grid.pitch)
+        tracks[group] = grid.x(column)
+    return tracks
+
+
 def _group_pins(layout: kdb.Layout, cell: kdb.Cell, frame: ArrayFrame, routing: Routing) -> None:
     grid = routing.grid
     half = tech.WIDTH["met2"] / 2
     bottom = tech.snap(grid.y(0) - PIN_DROP)
-    for group in sar10_pin_order(frame.placement):
-        first = min(routing.nets[group].nodes, key=lambda n: (n[2], n[1]))
-        x = grid.x(first[1])
+    for group, x in _edge_pins(frame, grid).items():
         stub = kdb.DBox(x - half, bottom, x + half, grid.y(0))
         draw_box(cell, layout, "met2", stub)
         label(cell, layout, "met2", group, kdb.DBox(x - half, bottom, x + half, bottom + 0.5))
