@@ -79,7 +79,7 @@ Findings
        ``signoff run signoff/sar10.toml``). ``make check-coupling`` holds each
        group's area coupling to the top plate within 4 fF of its share (worst
        S3, -0.049 fF). The same check on the netlist that signoff extracts
-       gives worst S3, -2.20 fF (commit 87c7613). ``tests/test_route.py``
+       gives worst S3, -2.20 fF (commit 03fa075). ``tests/test_route.py``
        checks the overlap report against crossing areas written into the
        test. The linearity bench is not built yet (linearity step).
    * - DR-7

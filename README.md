@@ -93,11 +93,11 @@ report), about 1.3 % of the array.
 
 | figure | value | run |
 |---|---|---|
-| area | 27139 um2 (168.6 um x 161.0 um) | `signoff run signoff/sar10.toml` in `.ci/run` on a clean clone, commit 87c7613 |
-| routed wire | 14978 um on met1 and met2, 1264 vias, 3 rip-ups | `make route-report`, commit 87c7613 |
-| wiring capacitance of the cell | 4132 fF | signoff pex, commit 87c7613 |
-| groups to top plate, area overlaps | 37.95 fF in all, worst group S3 at -0.049 fF from its share | `make check-coupling`, commit 87c7613 |
-| groups to top plate, Magic extraction | 914 fF in all, worst group S3 at -2.20 fF from its share | `make check-coupling-extracted` after signoff, commit 87c7613 |
+| area | 27139 um2 (168.6 um x 161.0 um) | `signoff run signoff/sar10.toml`, commit 03fa075 |
+| routed wire | 14978 um on met1 and met2, 1264 vias, 3 rip-ups | `make route-report`, commit 03fa075 |
+| wiring capacitance of the cell | 4132 fF | signoff pex, commit 03fa075 |
+| groups to top plate, area overlaps | 37.95 fF in all, worst group S3 at -0.049 fF from its share | `make check-coupling`, commit 03fa075 |
+| groups to top plate, Magic extraction | 914 fF in all, worst group S3 at -2.20 fF from its share | `make check-coupling-extracted` after signoff, commit 03fa075 |
 | top plate to VSS, Magic extraction | 693 fF | the same netlist |
 
 The extraction figures come from the kit's nominal Magic coefficients, so no
