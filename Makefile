@@ -55,10 +55,6 @@ checks: check-centroid check-guard check-shield check-coupling
 route-report: setup
 	$(PYTHON) -m alrun.route
 
-# SCHEMATICS
-schematics:
-	$(PYTHON) tools/sar10_dac_schematic.py cells/sar10_dac.spice
-
 signoff: all
 	signoff run signoff/sar10.toml
 
@@ -68,3 +64,7 @@ demo: setup
 
 clean:
 	rm -rf build
+
+# SCHEMATICS
+schematics:
+	$(PYTHON) tools/sar10_dac_schematic.py cells/sar10_dac.spice
