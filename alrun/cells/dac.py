@@ -3,7 +3,7 @@ from __future__ import annotations
 import klayout.db as kdb
 
 from alrun import tech
-from alrun.draw import square
+from alrun.draw import layer_index, square
 from alrun.primitives.capacitor import (
     VSS,
     ArrayFrame,
@@ -153,14 +153,9 @@ def _routing_grid(frame: ArrayFrame) -> Grid:
 
 def exposed_top_plate(layout: kdb.Layout, cell: kdb.Cell) -> kdb.Region:
     """met4 of the top-plate comb with no met3 beneath it: where a bottom-plate wire would face the top plate."""
-    comb = kdb.Region(cell.begin_shapes_rec(layout.layer(*_info("met4"))))
-    plates = kdb.Region(cell.begin_shapes_rec(layout.layer(*_info("met3"))))
+    comb = kdb.Region(cell.begin_shapes_rec(layer_index(layout, "met4")))
+    plates = kdb.Region(cell.begin_shapes_rec(layer_index(layout, "met3")))
     return (comb - plates).merged()
-
-
-def _info(name: str) -> tuple[int, int]:
-    layer = tech.LAYERS[name]
-    return layer.layer, layer.datatype
 
 
 def route_bottom_plates(layout: kdb.Layout, frame: ArrayFrame, cell: kdb.Cell) -> Routing:

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from alrun.checks import CheckError, load_flat, parse_jumps, run
 from alrun.checks.nets import net_shapes
 from alrun.primitives.capacitor import group_counts
-from alrun.route.overlap import Share, overlap_report, shares, worst
+from alrun.route.overlap import Share, overlap_report, shares, shares_of, worst
 from alrun.sar.search import JumpVectorError, search
 
 LIMIT_FF = 4.0
@@ -93,7 +93,7 @@ def from_netlist(netlist: pathlib.Path, units: dict[str, int], top: str) -> list
     nets_seen: set[str] = set()
     for number, line in _joined_lines(netlist.read_text()):
         fields = line.split()
-        if not fields or not fields[0][0] in "Cc":
+        if not fields or fields[0][0] not in "Cc":
             if fields and fields[0].lower() == ".subckt":
                 nets_seen.update(fields[2:])
             continue
@@ -108,9 +108,7 @@ def from_netlist(netlist: pathlib.Path, units: dict[str, int], top: str) -> list
     missing = [name for name in [top, *units] if name not in nets_seen]
     if missing:
         raise CheckError(f"no net {', '.join(missing)} in {netlist}")
-    total = sum(coupling.get(group, 0.0) for group in units)
-    count = sum(units.values())
-    return [Share(group, n, coupling.get(group, 0.0), total * n / count) for group, n in units.items()]
+    return shares_of(coupling, units)
 
 
 def main(argv=None) -> int:

@@ -5,7 +5,7 @@ import klayout.db as kdb
 from alrun import tech
 from alrun.checks import CheckError
 
-METALS = ("met1", "met2", "met3", "met4", "met5")
+METALS = tech.METALS
 CUTS = {"via": ("met1", "met2"), "via2": ("met2", "met3"), "via4": ("met4", "met5")}
 
 

@@ -283,13 +283,12 @@ class Router:
                     continue
                 path = self._search(ids[net], pin, tree)
                 if path is None:
+                    where = f"its pin at ({grid.x(pin[1])}, {grid.y(pin[2])}) on {grid.layers[pin[0]]}"
+                    if ripups >= self.max_ripups:
+                        raise RouteError(f"net {net} cannot be routed: {where} is still blocked after {ripups} rip-ups")
                     path = self._search(ids[net], pin, tree, force=True)
-                    if path is None or ripups >= self.max_ripups:
-                        layer = grid.layers[pin[0]]
-                        raise RouteError(
-                            f"net {net} cannot be routed: its pin at ({grid.x(pin[1])}, {grid.y(pin[2])}) on {layer} "
-                            "has no free path to the rest of the net"
-                        )
+                    if path is None:
+                        raise RouteError(f"net {net} cannot be routed: {where} has no path to the rest of the net")
                     # rip up every net in the way and route it again later
                     for victim in self._owners_on(ids[net], path):
                         name = self.names[victim]

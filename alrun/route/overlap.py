@@ -105,7 +105,10 @@ class Share:
 
 def shares(report: list[Overlap], top: str, units: dict[str, int]) -> list[Share]:
     """Each group's coupling to the top plate against its share of the total by unit count."""
-    coupling = coupling_to(report, top)
+    return shares_of(coupling_to(report, top), units)
+
+
+def shares_of(coupling: dict[str, float], units: dict[str, int]) -> list[Share]:
     total = sum(coupling.get(group, 0.0) for group in units)
     count = sum(units.values())
     if count <= 0:

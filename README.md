@@ -88,8 +88,8 @@ The comb joins along the upper edge into the `TOP` pin at the middle of that
 edge. A met5 strip on VSS covers every row gap and a met5 sheet covers the comb
 above the top row, each tied down to the dummy ring through via4 and via3 at
 both ends. The shield adds 260 fF of area capacitance from the top plate to
-VSS (246 fF from the met4 comb and 14 fF from the capm edges, in the router
-report), about 1.3 % of the array.
+VSS (246 fF from the met4 comb and 14 fF from the capm edges, `make
+route-report` at commit 03fa075), about 1.3 % of the array.
 
 | figure | value | run |
 |---|---|---|
