@@ -10,7 +10,7 @@ SOURCES := $(shell find alrun -name '*.py')
 SAR10_JUMPS := 512,142,172,79,57,30,16,8,4,2,1
 EXAMPLE_JUMPS := 8,3,2,1,1
 
-.PHONY: all gds setup test signoff demo checks check-centroid check-guard check-shield check-coupling check-coupling-extracted route-report schematics clean
+.PHONY: all gds setup test signoff demo bench-linearity checks check-centroid check-guard check-shield check-coupling check-coupling-extracted check-weights route-report schematics clean
 
 all: gds
 
@@ -50,7 +50,16 @@ check-coupling: gds
 check-coupling-extracted:
 	$(PYTHON) -m alrun.checks.coupling build/gds/sar10_dac.gds sar10_dac --bits 10 --jumps $(SAR10_JUMPS) --extracted build/signoff/sar10/netlists/sar10_dac.spice
 
+# compares the weights of the linearity bench at tt with a sum of the extracted capacitors, so it runs after signoff
+check-weights:
+	$(PYTHON) -m alrun.checks.weights build/signoff/sar10/netlists/sar10_dac.spice build/signoff/sar10/spec/linearity/tt/weights.csv --bits 10 --jumps $(SAR10_JUMPS)
+
 checks: check-centroid check-guard check-shield check-coupling
+
+# BENCHES
+# run by signoff once for each corner and sample, in the project's root, each on one thread
+bench-linearity:
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/linearity.py
 
 route-report: setup
 	$(PYTHON) -m alrun.route

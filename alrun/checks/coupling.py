@@ -73,7 +73,7 @@ def spice_value(text: str) -> float:
     return float(match.group(1)) * SCALE[suffix[:1]]
 
 
-def _joined_lines(text: str) -> list[tuple[int, str]]:
+def joined_lines(text: str) -> list[tuple[int, str]]:
     """Lines with their '+' continuations joined on, each with the number of its first line."""
     lines: list[tuple[int, str]] = []
     for number, line in enumerate(text.splitlines(), 1):
@@ -91,7 +91,7 @@ def from_netlist(netlist: pathlib.Path, units: dict[str, int], top: str) -> list
         raise CheckError(f"netlist {netlist} not found")
     coupling: dict[str, float] = {}
     nets_seen: set[str] = set()
-    for number, line in _joined_lines(netlist.read_text()):
+    for number, line in joined_lines(netlist.read_text()):
         fields = line.split()
         if not fields or fields[0][0] not in "Cc":
             if fields and fields[0].lower() == ".subckt":
