@@ -1,5 +1,3 @@
-"""Linearity bench: group weights from AC runs of the extracted array, then DNL and INL of the behavioural loop."""
-
 from __future__ import annotations
 
 import argparse
@@ -124,7 +122,7 @@ def measure(weights: dict[str, float]):
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="group weights from AC runs of the extracted array, then DNL and INL of the behavioural loop")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "."))

@@ -81,7 +81,12 @@ Findings
        S3, -0.049 fF). The same check on the netlist that signoff extracts
        gives worst S3, -2.20 fF (commit 03fa075). ``tests/test_route.py``
        checks the overlap report against crossing areas written into the
-       test. The linearity bench is not built yet (linearity step).
+       test. The ``linearity`` bench turns the extracted coupling into
+       weights and DNL: 0.141 LSB DNL and 0.274 LSB INL at every corner, and
+       at most 0.219 LSB DNL and 0.324 LSB INL over the 40 mismatch samples
+       (``signoff run signoff/sar10.toml -v``, commit 9894054). ``make
+       check-weights`` holds its weights to a hand sum of the extracted
+       capacitors.
    * - DR-7
      - Halving the input-pair W raises the noise only 1.2 to 1.4 times, so the
        input_pair_half fault would not fail the 250 uV row, and ``trnoise``
@@ -100,7 +105,10 @@ Findings
      - One ngspice process per linearity sample, the short carry form, fixed
        counts for every bench and a CPU-minute table in the plan.
      - CI wall time of a clean clone, given in each closing note. The
-       simulation benches that the table budgets are not built yet.
+       ``linearity`` bench runs one ngspice process of 22 AC analyses for
+       each corner and sample, 46 runs with the j3_half fault, at about 0.5 s
+       of CPU each against the 8 CPU-minutes of its line in the plan. The
+       other simulation benches that the table budgets are not built yet.
 
 Primitives
 ----------
@@ -138,9 +146,16 @@ them are listed, and the rest wait for their blocks.
        of the kit model at tt, both 19.97 fF for 3.01 um (``make test``,
        commit 514896b).
    * - The off_centroid and j3_half faults are always caught.
-     - off_centroid: the faults check of ``signoff run signoff/sar10.toml``.
-       j3_half is not built yet (linearity step).
-   * - The switching sequence and ref(1); kit MIM mismatch; switching energy;
-       top-plate leakage at ff and 85 C; comparator and fine-step settling.
-     - ref(k) of the example in ``tests/test_search.py``. The rest waits for
-       the linearity, energy and core benches.
+     - Both are planted by the faults check of ``signoff run
+       signoff/sar10.toml``. j3_half is caught by spec row dnl with 1.44 LSB
+       and 282 missing codes at every corner (commit 9894054).
+   * - Kit MIM mismatch keeps |DNL| within 0.13 LSB over 40 samples.
+     - The ``linearity`` bench over 40 fixed-seed samples at tt gives 0.109
+       to 0.219 LSB, with the 0.141 LSB of systematic wiring error included,
+       so mismatch adds at most 0.08 LSB (commit 9894054).
+   * - The switching sequence and ref(1); switching energy; top-plate leakage
+       at ff and 85 C; comparator and fine-step settling.
+     - ref(k) of the example in ``tests/test_search.py``, and the ideal
+       ramp of ``alrun.sar.loop`` in ``tests/test_linearity.py``, which gives
+       every code exactly one LSB only when the first pattern and every step's
+       update are right. The rest waits for the energy and core benches.

@@ -1,5 +1,3 @@
-"""DNL and INL of a converter from the codes of a uniform ramp, by end-point fit."""
-
 from __future__ import annotations
 
 from dataclasses import dataclass

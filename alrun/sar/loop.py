@@ -1,5 +1,3 @@
-"""Behavioural conversion with the analog weights of a split array and the ideal digital weights w(i)."""
-
 from __future__ import annotations
 
 from dataclasses import dataclass

@@ -14,9 +14,7 @@ Two commands set up everything on a fresh machine and do the work:
     make test     # runs the tests
 
 Both create a virtual environment in `.venv` and install the Python packages
-that alrun imports today, klayout and pytest, from PyPI. numpy, scipy and
-spicelib are served there too, and join `pyproject.toml` with the first module
-that imports them.
+that alrun imports today, klayout, numpy and pytest, from PyPI.
 `make all` only draws the layouts into `build/gds/`, and `make signoff` runs the
 sign-off alone.
 
@@ -27,7 +25,7 @@ The project needs these tools on the PATH, with the sky130A kit in `$PDK_ROOT`:
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification and the planted faults |
-| ngspice | the unit-capacitor test and, later, every bench |
+| ngspice | the unit-capacitor test and every bench |
 | Magic, Netgen, KLayout | called by `signoff` for DRC, LVS and extraction |
 | make, patch | the build, and the faults that `signoff` plants in a copy |
 
@@ -107,8 +105,71 @@ which `tests/test_coupling_check.py` compares with the hand value 2 x 1.6 um x
 stripes and the capm, about 0.89 fF a unit. Units at the edge of the array see
 less of it, so the large groups, which hold most edge units, sit about 2 fF
 under their share. Both figures are within the 4 fF (0.2 LSB) that the plan
-allows a group. Neither is a weight yet. The linearity bench will take the
-weights from AC runs of the extracted netlist.
+allows a group. The weights that these couplings give are measured by the
+linearity bench below.
+
+## Linearity
+
+The static linearity of the array is measured on the netlist that signoff
+extracts from `sar10_dac`. `benches/linearity.py` runs one ngspice process
+with 22 AC analyses (`benches/linearity.sp`). Each drives one bottom-plate
+group with 1 V while every other group and VSS are held at AC ground, and reads
+the response of the top plate. The responses are the group capacitances over
+the whole capacitance of the top plate, so they are normalised to their sum,
+which gives each group's weight in units of the 1024-unit full scale. The
+capacitance from the top plate to VSS and the substrate is not sampled, so it
+drops out of the normalisation and leaves only a gain error.
+
+`alrun.sar.loop` then converts a full-scale ramp of 64 points per LSB with these
+analog weights and the ideal digital weights w(i). The first pattern holds SU
+and every subtractor group on VREF, and step k moves A(k) up after a one or
+S(k) down after a zero. `alrun.measure.linearity` takes the code widths from the
+ramp and gives DNL and INL by end-point fit over codes 1 to 1022. The end codes
+are open-ended and are left out. The bench prints `dnl_lsb`, `inl_lsb`, the
+codes where they occur, the number of missing codes, the top-plate attenuation
+and every group's weight (`units_a2` to `units_su`), and writes the weights to
+`weights.csv` in its run folder for later benches.
+
+signoff runs the bench at each corner and in 40 fixed-seed mismatch samples at
+tt (`signoff run signoff/sar10.toml -v`, commit 9894054):
+
+| run | largest DNL | largest INL | missing codes |
+|---|---|---|---|
+| tt | 0.141 LSB (code 370) | 0.274 LSB (code 747) | 0 |
+| ss_cold | 0.141 LSB (code 370) | 0.274 LSB (code 747) | 0 |
+| ff_hot | 0.141 LSB (code 370) | 0.274 LSB (code 747) | 0 |
+| 40 samples at tt | 0.109 to 0.219 LSB (worst sample 8) | 0.253 to 0.324 LSB (worst sample 29) | 0 |
+
+The limits are 0.7 LSB for DNL and 1 LSB for INL. The three corners give the
+same figures because the kit's corners leave both the MIM capacitance and the
+extracted wiring capacitance unchanged. Passive corners (cap high and low) are
+crossings, which are not run yet. The mismatch samples draw the kit's MIM
+mismatch (0.47 % over the square root of the area) for every unit. Each of the
+43 runs takes about 0.5 s of CPU on one thread, and about 0.4 s of it is
+ngspice.
+
+Every group is heavier than its unit count by the Magic fringe from its plates
+to the comb, about 0.88 fF a unit against 19.97 fF of MIM. The one-unit groups
+sit at 1.007 to 1.010 units and A2 and S2 at 141.93 units, so the small groups
+gain about 0.8 % against the large ones. That relative excess sets the INL at
+tt. Random MIM mismatch adds up to 0.08 LSB of DNL in the 40 samples.
+
+The weights are compared with a hand sum of the extracted capacitors (`make
+check-weights`, run by CI after signoff). For each group it adds the kit
+formula of every MIM device, 2 fF/um2 over (3.01 + 0.15) um squared or 19.971
+fF, and the coupling capacitors from the group to `TOP`, and normalises by the
+sum over the groups (21364 fF). For A11 that is (19.971 + 1.107) fF / 21364 fF
+x 1024 = 1.0103 units, which the bench also gives. Every group agrees within
+0.0001 units against a limit of 0.01 units (commit 9894054).
+
+The DNL is compared with an independent numpy model in
+`tests/test_linearity_model.py`, which imports neither `alrun.measure` nor the
+loop. It lists all 2048 decision paths, finds the exact input range of each,
+and takes the transition levels from them. On the tt weights in
+`tests/cases/sar10_dac_weights_tt.csv` it gives 0.1435 LSB at code 370 for
+DNL and 0.2706 LSB at code 747 for INL, against 0.1406 and 0.2740 from the ramp.
+Every code agrees within 1/64 LSB, the step of the ramp (`make test`, commit
+9894054).
 
 ## Checks
 
@@ -130,7 +191,11 @@ report, `alrun.route.overlap`, which counts facing area layer pair by layer
 pair with every shape in between as a screen, and the area capacitance of the
 kit's Magic tech file. Sidewall and fringe capacitance are not in it. `make
 checks` runs all four, and CI runs it after the build. CI also runs `make
-check-coupling-extracted` after signoff, on the netlist that signoff extracts.
+check-coupling-extracted` and `make check-weights` after signoff, on the
+netlist that signoff extracts. `python -m alrun.checks.weights NETLIST
+WEIGHTS --bits N --jumps J` compares the weights that the linearity bench wrote
+with the hand sum of the extracted capacitors described above, and fails a
+group more than 0.01 units away.
 
 `signoff run` plants each fault of `tests/faults/` in a copy of the project and
 expects a check to fail:
@@ -140,6 +205,7 @@ expects a check to fail:
 | off_centroid | one A2 unit of the sar10 placement changes places with its right-hand neighbour | `make check-centroid` |
 | guard_ring_deleted | `nfet_finger` is drawn without its p+ ring | `make check-guard` |
 | top_bottom_short | a via3 and a met4 strap join one A7 bottom plate of `sar10_dac` to the comb | lvs of `sar10_dac` |
+| j3_half | A3 and S3 of `sar10_dac` are drawn with 86 units each in the layout and the schematic, and their other units join AU and SU | spec row dnl (1.44 LSB at every corner, 282 missing codes) |
 
 Cases our tests hold
 that fail today are listed in `doc/misses.rst`, and the design review is
@@ -149,6 +215,7 @@ tracked in `doc/design_review.rst`.
 
 | bench | figure | what it does |
 |---|---|---|
+| `benches/linearity.py` | `linearity.dnl_lsb`, `linearity.inl_lsb` | 22 AC analyses of the extracted `sar10_dac` in one ngspice process, then the behavioural loop on a ramp of 64 points per LSB (see Linearity) |
 | `benches/mirror.sp` | `mirror.ratio_error_pct` | 10 uA into the diode of `nmos_mirror` with the output held at half the supply, and the error of the output current against 4 times the input |
 
 The mirror figure is a printed row (`mirror_ratio_error`) with an unbounded goal
