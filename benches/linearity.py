@@ -10,10 +10,11 @@ import sys
 
 from alrun.measure import linearity
 from alrun.sar.loop import SplitArray, groups_of, ramp
-from alrun.sar.search import search
+from alrun.sar.search import SAR10_JUMPS, search
+from alrun.spice import joined_lines
 
-JUMPS = (512, 142, 172, 79, 57, 30, 16, 8, 4, 2, 1)
 N_BITS = 10
+PLAN = search(N_BITS, SAR10_JUMPS)
 POINTS_PER_LSB = 64
 DECK = pathlib.Path(__file__).with_name("linearity.sp")
 CELL = "sar10_dac"
@@ -28,16 +29,10 @@ def subckt_ports(netlist: pathlib.Path, cell: str) -> list[str]:
     """Ports of the cell's .subckt line, with '+' continuations."""
     if not netlist.is_file():
         raise BenchError(f"netlist {netlist} does not exist")
-    lines = netlist.read_text().splitlines()
-    for index, line in enumerate(lines):
+    for _, line in joined_lines(netlist.read_text()):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            ports = words[2:]
-            for more in lines[index + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            return [p for p in ports if "=" not in p]
+            return [p for p in words[2:] if "=" not in p]
     raise BenchError(f"netlist {netlist} has no .subckt {cell}")
 
 
@@ -83,8 +78,7 @@ def parse_responses(text: str, groups: list[str]) -> dict[str, float]:
 def simulate(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path) -> str:
     if not header.is_file():
         raise BenchError(f"header {header} does not exist")
-    plan = search(N_BITS, JUMPS)
-    expected = ["TOP"] + groups_of(plan)[:20] + ["AU", "SU", "VSS"]
+    expected = ["TOP"] + groups_of(PLAN) + ["VSS"]
     ports = subckt_ports(netlist, CELL)
     if ports != expected:
         raise BenchError(f"{CELL} ports are {' '.join(ports)}, expected {' '.join(expected)}")
@@ -115,8 +109,7 @@ def write_weights(path: pathlib.Path, weights: dict[str, float], responses: dict
 
 
 def measure(weights: dict[str, float]):
-    plan = search(N_BITS, JUMPS)
-    array = SplitArray.from_weights(plan, weights)
+    array = SplitArray.from_weights(PLAN, weights)
     codes = array.convert(ramp(N_BITS, POINTS_PER_LSB))
     return linearity(codes, N_BITS, POINTS_PER_LSB)
 
@@ -132,10 +125,9 @@ def main(argv=None) -> int:
         return 2
     workdir = pathlib.Path(args.workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    plan = search(N_BITS, JUMPS)
     try:
         output = simulate(pathlib.Path(args.header).resolve(), pathlib.Path(args.netlist).resolve(), workdir.resolve())
-        responses = parse_responses(output, groups_of(plan))
+        responses = parse_responses(output, groups_of(PLAN))
         weights = weights_of(responses)
         result = measure(weights)
     except (BenchError, ValueError) as error:

@@ -1,8 +1,8 @@
 import pytest
 
 from alrun.cells.dac import EXAMPLE_JUMPS, SAR10_JUMPS
-from alrun.primitives.capacitor import common_centroid, group_counts
-from alrun.sar import search
+from alrun.primitives.capacitor import common_centroid
+from alrun.sar import group_counts, search
 
 CENTRAL = {(1, 1), (-1, -1), (-1, 1), (1, -1)}
 

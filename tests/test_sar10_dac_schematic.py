@@ -3,8 +3,7 @@ import importlib.util
 import pathlib
 
 from alrun.cells.dac import SAR10_JUMPS
-from alrun.primitives.capacitor import group_counts
-from alrun.sar.search import search
+from alrun.sar.search import group_counts, search
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -33,4 +32,4 @@ def test_units_per_group_follow_the_jumps():
 
 
 def test_generator_reads_the_same_jumps_as_the_layout():
-    assert tuple(generator().JUMPS) == SAR10_JUMPS
+    assert generator().SAR10_JUMPS is SAR10_JUMPS

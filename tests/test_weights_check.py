@@ -1,7 +1,8 @@
 import pytest
 
 from alrun.checks import CheckError
-from alrun.checks.weights import group_sums, hand_units, main, mim_ff, read_bench_units
+from alrun.checks.weights import group_sums, hand_units, main, read_bench_units
+from alrun.primitives.capacitor import mim_value_ff
 
 JUMPS = "8,3,2,1,1"
 GROUPS = ["A2", "A3", "A4", "A5", "S2", "S3", "S4", "S5", "AU", "SU"]
@@ -48,7 +49,7 @@ def hand_literal():
 
 # HAND SUMS
 def test_unit_follows_the_kit_formula_at_tt():
-    assert mim_ff(3.01, 3.01) == pytest.approx(19.9712, abs=1e-4)
+    assert mim_value_ff(3.01, 3.01) == pytest.approx(19.9712, abs=1e-4)
 
 
 def test_group_sums_count_devices_and_wiring_to_the_top_plate(netlist):

@@ -3,14 +3,13 @@ from __future__ import annotations
 import pathlib
 import sys
 
-from alrun.sar.search import search
+from alrun.sar.search import SAR10_JUMPS, search
 
-JUMPS = (512, 142, 172, 79, 57, 30, 16, 8, 4, 2, 1)
 SIDE = 3.01
 
 
 def schematic() -> str:
-    plan = search(10, JUMPS)
+    plan = search(10, SAR10_JUMPS)
     steps = range(2, plan.steps + 1)
     adders = [(f"A{k}", plan.jumps[k - 1]) for k in steps]
     subtractors = [(f"S{k}", plan.jumps[k - 1]) for k in steps]

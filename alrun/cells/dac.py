@@ -17,10 +17,9 @@ from alrun.primitives.capacitor import (
     unit_side,
 )
 from alrun.route import Blockage, Grid, Pin, Router, Routing
-from alrun.sar.search import search
+from alrun.sar.search import SAR10_JUMPS, search
 
 EXAMPLE_JUMPS = (8, 3, 2, 1, 1)
-SAR10_JUMPS = (512, 142, 172, 79, 57, 30, 16, 8, 4, 2, 1)
 UNIT_FF = 20.0
 
 TRACK_PITCH = 0.5  # via1 pads of neighbouring tracks need 0.24 um between them

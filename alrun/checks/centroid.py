@@ -10,8 +10,8 @@ import klayout.db as kdb
 
 from alrun import tech
 from alrun.checks import CheckError, load_flat, parse_jumps, parse_list, run
-from alrun.primitives.capacitor import VSS, group_counts
-from alrun.sar.search import JumpVectorError, search
+from alrun.primitives.capacitor import VSS
+from alrun.sar.search import JumpVectorError, group_counts, search
 
 
 @dataclass(frozen=True)

@@ -8,9 +8,9 @@ from dataclasses import dataclass
 
 from alrun.checks import CheckError, load_flat, parse_jumps, run
 from alrun.checks.nets import net_shapes
-from alrun.primitives.capacitor import group_counts
 from alrun.route.overlap import Share, overlap_report, shares, shares_of, worst
-from alrun.sar.search import JumpVectorError, search
+from alrun.sar.search import JumpVectorError, group_counts, search
+from alrun.spice import joined_lines
 
 LIMIT_FF = 4.0
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -73,20 +73,8 @@ def spice_value(text: str) -> float:
     return float(match.group(1)) * SCALE[suffix[:1]]
 
 
-def joined_lines(text: str) -> list[tuple[int, str]]:
-    """Lines with their '+' continuations joined on, each with the number of its first line."""
-    lines: list[tuple[int, str]] = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if line.startswith("+") and lines:
-            first, joined = lines[-1]
-            lines[-1] = (first, joined + " " + line[1:])
-        else:
-            lines.append((number, line))
-    return lines
-
-
-def from_netlist(netlist: pathlib.Path, units: dict[str, int], top: str) -> list[Share]:
-    """Coupling capacitors of an extracted netlist between each group and the top plate."""
+def top_coupling(netlist: pathlib.Path, top: str) -> tuple[dict[str, float], set[str]]:
+    """Capacitors of an extracted netlist from each net to the top plate, in fF, and every net named."""
     if not netlist.is_file():
         raise CheckError(f"netlist {netlist} not found")
     coupling: dict[str, float] = {}
@@ -105,6 +93,12 @@ def from_netlist(netlist: pathlib.Path, units: dict[str, int], top: str) -> list
         if top in (first, second):
             other = second if first == top else first
             coupling[other] = coupling.get(other, 0.0) + value
+    return coupling, nets_seen
+
+
+def from_netlist(netlist: pathlib.Path, units: dict[str, int], top: str) -> list[Share]:
+    """Coupling capacitors of an extracted netlist between each group and the top plate."""
+    coupling, nets_seen = top_coupling(netlist, top)
     missing = [name for name in [top, *units] if name not in nets_seen]
     if missing:
         raise CheckError(f"no net {', '.join(missing)} in {netlist}")

@@ -7,9 +7,10 @@ import pathlib
 import sys
 from dataclasses import dataclass
 
-from alrun import tech
 from alrun.checks import CheckError, parse_jumps, run
-from alrun.checks.coupling import group_units, joined_lines, spice_value
+from alrun.checks.coupling import group_units, spice_value, top_coupling
+from alrun.primitives.capacitor import mim_value_ff
+from alrun.spice import joined_lines
 
 LIMIT_UNITS = 0.01
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
@@ -27,11 +28,6 @@ class GroupSum:
         return self.mim_ff + self.wiring_ff
 
 
-def mim_ff(width: float, length: float) -> float:
-    """Kit model of one cap_mim_m3_1 at tt without mismatch."""
-    return tech.MIM_CA_FF_UM2 * (width + tech.MIM_DW_UM) * (length + tech.MIM_DW_UM)
-
-
 def _parameters(fields: list[str], where: str) -> dict[str, float]:
     values = {}
     for field in fields:
@@ -43,53 +39,38 @@ def _parameters(fields: list[str], where: str) -> dict[str, float]:
 
 
 def group_sums(netlist: pathlib.Path, groups: list[str], top: str) -> dict[str, GroupSum]:
-    """Capacitance from each group to the top plate, summed device by device from an extracted netlist."""
-    if not netlist.is_file():
-        raise CheckError(f"netlist {netlist} not found")
+    """Capacitance from each group to the top plate, summed device by device from an extracted netlist.
+
+    Each MIM takes the kit formula at tt without mismatch; the wiring is Magic's coupling capacitors.
+    """
+    wiring, nets_seen = top_coupling(netlist, top)
+    if top not in nets_seen:
+        raise CheckError(f"no net {top} in {netlist}")
     mim = {g: 0.0 for g in groups}
-    wiring = {g: 0.0 for g in groups}
     devices = {g: 0 for g in groups}
-    seen = False
     for number, line in joined_lines(netlist.read_text()):
         fields = line.split()
         where = f"{netlist}:{number}"
-        if not fields or fields[0].startswith("*"):
+        if not fields or fields[0][0] not in "Xx" or top not in fields[1:3]:
             continue
-        if fields[0].lower() == ".subckt":
-            seen = seen or top in fields[2:]
+        if len(fields) < 4:
+            raise CheckError(f"{where}: instance line without two nets and a model")
+        if fields[3] != MIM_MODEL:
+            raise CheckError(f"{where}: {fields[3]} on {top} has no hand value")
+        if fields[1] != top:
+            raise CheckError(f"{where}: MIM with its top plate on {fields[1]}, not {top}")
+        other = fields[2]
+        if other not in mim:
             continue
-        kind = fields[0][0].upper()
-        if kind == "C":
-            if len(fields) < 4:
-                raise CheckError(f"{where}: capacitor line without two nets and a value")
-            nets = fields[1:3]
-            if top in nets:
-                other = nets[1] if nets[0] == top else nets[0]
-                if other in wiring:
-                    wiring[other] += spice_value(fields[3]) * 1e15
-        elif kind == "X":
-            if len(fields) < 4:
-                raise CheckError(f"{where}: instance line without two nets and a model")
-            if top not in fields[1:3]:
-                continue
-            if fields[3] != MIM_MODEL:
-                raise CheckError(f"{where}: {fields[3]} on {top} has no hand value")
-            if fields[1] != top:
-                raise CheckError(f"{where}: MIM with its top plate on {fields[1]}, not {top}")
-            other = fields[2]
-            if other not in mim:
-                continue
-            sizes = _parameters(fields[4:], where)
-            if "w" not in sizes or "l" not in sizes:
-                raise CheckError(f"{where}: MIM without w and l")
-            mim[other] += mim_ff(sizes["w"], sizes["l"])
-            devices[other] += 1
-    if not seen:
-        raise CheckError(f"no .subckt with a port {top} in {netlist}")
+        sizes = _parameters(fields[4:], where)
+        if "w" not in sizes or "l" not in sizes:
+            raise CheckError(f"{where}: MIM without w and l")
+        mim[other] += mim_value_ff(sizes["w"], sizes["l"])
+        devices[other] += 1
     empty = [g for g in groups if devices[g] == 0]
     if empty:
         raise CheckError(f"no MIM device from {top} to {', '.join(empty)} in {netlist}")
-    return {g: GroupSum(g, devices[g], mim[g], wiring[g]) for g in groups}
+    return {g: GroupSum(g, devices[g], mim[g], wiring.get(g, 0.0)) for g in groups}
 
 
 def hand_units(sums: dict[str, GroupSum], n_bits: int) -> dict[str, float]:

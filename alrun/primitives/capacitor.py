@@ -7,7 +7,7 @@ import klayout.db as kdb
 
 from alrun import tech
 from alrun.draw import draw_box, draw_text, label
-from alrun.sar.search import Search
+from alrun.sar.search import Search, group_counts
 
 VSS = "VSS"
 
@@ -30,18 +30,6 @@ def mim_value_ff(w: float, l: float, ca_ff_um2: float = tech.MIM_CA_FF_UM2, dw_u
 
 
 # PLACEMENT
-def group_counts(plan: Search) -> dict[str, int]:
-    """Adder and subtractor groups of the split array, A2..AM and S2..SM, then AU and SU."""
-    counts: dict[str, int] = {}
-    for k in range(2, plan.steps + 1):
-        counts[f"A{k}"] = plan.jumps[k - 1]
-    for k in range(2, plan.steps + 1):
-        counts[f"S{k}"] = plan.jumps[k - 1]
-    counts["AU"] = 1
-    counts["SU"] = 1
-    return counts
-
-
 def mirror_group(name: str) -> str:
     return {"A": "S", "S": "A"}[name[0]] + name[1:]
 

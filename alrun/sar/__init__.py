@@ -1,3 +1,3 @@
-from alrun.sar.search import JumpVectorError, Search, search
+from alrun.sar.search import SAR10_JUMPS, JumpVectorError, Search, group_counts, search
 
-__all__ = ["JumpVectorError", "Search", "search"]
+__all__ = ["SAR10_JUMPS", "JumpVectorError", "Search", "group_counts", "search"]

@@ -5,17 +5,15 @@ from typing import Mapping
 
 import numpy as np
 
-from alrun.sar.search import Search
+from alrun.sar.search import Search, group_counts
 
 
 def groups_of(plan: Search) -> list[str]:
-    steps = range(2, plan.steps + 1)
-    return [f"A{k}" for k in steps] + [f"S{k}" for k in steps] + ["AU", "SU"]
+    return list(group_counts(plan))
 
 
 def ideal_weights(plan: Search) -> dict[str, float]:
-    units = {f"{side}{k}": float(plan.jumps[k - 1]) for k in range(2, plan.steps + 1) for side in "AS"}
-    return {group: units.get(group, 1.0) for group in groups_of(plan)}
+    return {group: float(units) for group, units in group_counts(plan).items()}
 
 
 @dataclass(frozen=True)

@@ -8,6 +8,9 @@ from dataclasses import dataclass
 from typing import Mapping, Sequence
 
 
+SAR10_JUMPS = (512, 142, 172, 79, 57, 30, 16, 8, 4, 2, 1)
+
+
 class JumpVectorError(ValueError):
     """A jump vector that breaks Eq. (2), or is not a list of integers."""
 
@@ -94,3 +97,15 @@ def search(n_bits, jumps) -> Search:
 
     weights = [2 * j[i + 1] for i in range(steps - 1)] + [1]
     return Search(n_bits, tuple(j), tuple(errors), tuple(weights))
+
+
+def group_counts(plan: Search) -> dict[str, int]:
+    """Adder and subtractor groups of the split array, A2..AM and S2..SM, then AU and SU."""
+    counts: dict[str, int] = {}
+    for k in range(2, plan.steps + 1):
+        counts[f"A{k}"] = plan.jumps[k - 1]
+    for k in range(2, plan.steps + 1):
+        counts[f"S{k}"] = plan.jumps[k - 1]
+    counts["AU"] = 1
+    counts["SU"] = 1
+    return counts
