@@ -107,7 +107,8 @@ Findings
      - CI wall time of a clean clone, given in each closing note. The
        ``linearity`` bench runs one ngspice process of 22 AC analyses for
        each corner and sample, 46 runs with the j3_half fault, at about 0.5 s
-       of CPU each against the 8 CPU-minutes of its line in the plan. The
+       of CPU each (``/usr/bin/time make bench-linearity`` at tt, commit
+       9894054) against the 8 CPU-minutes of its line in the plan. The
        other simulation benches that the table budgets are not built yet.
 
 Primitives

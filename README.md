@@ -146,10 +146,12 @@ extracted wiring capacitance unchanged. Passive corners (cap high and low) are
 crossings, which are not run yet. The mismatch samples draw the kit's MIM
 mismatch (0.47 % over the square root of the area) for every unit. Each of the
 43 runs takes about 0.5 s of CPU on one thread, and about 0.4 s of it is
-ngspice.
+ngspice (`/usr/bin/time make bench-linearity` at tt, three runs, commit
+9894054).
 
 Every group is heavier than its unit count by the Magic fringe from its plates
-to the comb, about 0.88 fF a unit against 19.97 fF of MIM. The one-unit groups
+to the comb, about 0.88 fF a unit against 19.97 fF of MIM (the weights and
+capacitor sums of the tt run above, and `make check-weights`). The one-unit groups
 sit at 1.007 to 1.010 units and A2 and S2 at 141.93 units, so the small groups
 gain about 0.8 % against the large ones. That relative excess sets the INL at
 tt. Random MIM mismatch adds up to 0.08 LSB of DNL in the 40 samples.
