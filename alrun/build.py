@@ -7,9 +7,9 @@ import sys
 import klayout.db as kdb
 
 from alrun import tech
-from alrun.cells import dac, testcells
+from alrun.cells import comparator, dac, testcells
 
-GENERATORS = {**dac.GENERATORS, **testcells.GENERATORS}
+GENERATORS = {**dac.GENERATORS, **testcells.GENERATORS, **comparator.GENERATORS}
 
 
 def build(name: str, outdir: pathlib.Path) -> pathlib.Path:

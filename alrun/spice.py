@@ -1,5 +1,15 @@
 from __future__ import annotations
 
+import pathlib
+import re
+import subprocess
+
+ERROR_LINE = re.compile(r"\s*(error|Error|ERROR)\b")
+
+
+class SpiceError(RuntimeError):
+    pass
+
 
 def joined_lines(text: str) -> list[tuple[int, str]]:
     """Lines with their '+' continuations joined on, each with the number of its first line."""
@@ -11,3 +21,30 @@ def joined_lines(text: str) -> list[tuple[int, str]]:
         else:
             lines.append((number, line))
     return lines
+
+
+def subckt_ports(netlist: pathlib.Path, cell: str) -> list[str]:
+    """Ports of the cell's .subckt line, with '+' continuations."""
+    if not netlist.is_file():
+        raise SpiceError(f"netlist {netlist} does not exist")
+    for _, line in joined_lines(netlist.read_text()):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return [p for p in words[2:] if "=" not in p]
+    raise SpiceError(f"netlist {netlist} has no .subckt {cell}")
+
+
+def run_ngspice(deck: str, workdir: pathlib.Path, stem: str) -> str:
+    """Run one deck in batch mode in workdir and return its printout; any failure or error line raises."""
+    path = workdir / f"{stem}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    log = workdir / f"{stem}.out"
+    log.write_text(output)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited with {result.returncode}; see {log}")
+    errors = [line for line in output.splitlines() if ERROR_LINE.match(line)]
+    if errors:
+        raise SpiceError(f"ngspice reported: {errors[0].strip()}")
+    return output

@@ -5,13 +5,13 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 from alrun.measure import linearity
 from alrun.sar.loop import SplitArray, groups_of, ramp
 from alrun.sar.search import SAR10_JUMPS, search
-from alrun.spice import joined_lines
+from alrun.spice import SpiceError as BenchError
+from alrun.spice import run_ngspice, subckt_ports
 
 N_BITS = 10
 PLAN = search(N_BITS, SAR10_JUMPS)
@@ -19,21 +19,6 @@ POINTS_PER_LSB = 64
 DECK = pathlib.Path(__file__).with_name("linearity.sp")
 CELL = "sar10_dac"
 QUADRATURE_LIMIT = 1e-6  # of the in-phase response; the array is a pure capacitance at 1 MHz
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def subckt_ports(netlist: pathlib.Path, cell: str) -> list[str]:
-    """Ports of the cell's .subckt line, with '+' continuations."""
-    if not netlist.is_file():
-        raise BenchError(f"netlist {netlist} does not exist")
-    for _, line in joined_lines(netlist.read_text()):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return [p for p in words[2:] if "=" not in p]
-    raise BenchError(f"netlist {netlist} has no .subckt {cell}")
 
 
 def parse_responses(text: str, groups: list[str]) -> dict[str, float]:
@@ -83,17 +68,7 @@ def simulate(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path)
     if ports != expected:
         raise BenchError(f"{CELL} ports are {' '.join(ports)}, expected {' '.join(expected)}")
     deck = DECK.read_text().replace("$SIGNOFF_HEADER", str(header)).replace("$SIGNOFF_NETLIST", str(netlist))
-    path = workdir / "linearity.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (workdir / "linearity.out").write_text(output)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}; see {workdir / 'linearity.out'}")
-    errors = [line for line in output.splitlines() if re.match(r"\s*(error|Error|ERROR)\b", line)]
-    if errors:
-        raise BenchError(f"ngspice reported: {errors[0].strip()}")
-    return output
+    return run_ngspice(deck, workdir, "linearity")
 
 
 def weights_of(responses: dict[str, float]) -> dict[str, float]:

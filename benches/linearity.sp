@@ -34,6 +34,8 @@ XDUT TOP A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11
 + AU SU 0 sar10_dac
 
 .control
+* one thread a run; the build default is two
+set num_threads=1
 set numdgt = 10
 foreach group a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 au su
   alter v$group acmag=1

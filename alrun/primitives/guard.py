@@ -45,8 +45,13 @@ def guard_ring(
     kind: str,
     net: str,
     clearance: float = CLEARANCE,
+    labelled: bool = True,
 ) -> Ring:
-    """Closed tap ring around a box, contacted up to met1 all round and labelled with its net."""
+    """Closed tap ring around a box, contacted up to met1 all round and labelled with its net.
+
+    labelled=False leaves the label out, for a cell that joins several rings
+    of one net and labels that net once.
+    """
     if kind not in ("ptap", "ntap"):
         raise ValueError(f"ring kind '{kind}' is not ptap or ntap")
     inner = kdb.DBox(
@@ -84,6 +89,8 @@ def guard_ring(
                 x, y = (along, fixed) if axis == "x" else (fixed, along)
                 draw_box(cell, layout, name, square(x, y, size))
 
+    if not labelled:
+        return ring
     bottom = ring.sides[0]
     label(cell, layout, "met1", net, kdb.DBox(bottom.left + TAP, bottom.bottom, bottom.left + 2 * TAP, bottom.top))
     return ring

@@ -44,6 +44,7 @@ specification that is not met and every part that is not built yet.
 | `pfet_finger` | `pfet_01v8_lvt`, 3 fingers of 2 um / 0.35 um in nwell, n+ ring on VDD | drc, lvs, pex |
 | `abba_pair` | `nfet_01v8_lvt` pair in ABBA order, 4 fingers of 2 um / 0.35 um a side, a dummy at each end, p+ ring | drc, lvs, pex |
 | `nmos_mirror` | 1:4 `nfet_01v8_lvt` mirror, fingers of 2 um / 1 um, diode device in the middle, dummies, p+ ring tied to the sources | drc, lvs, pex |
+| `sar_comparator` | strong-arm latch comparator with inverter buffers and a NOR SR latch, ABBA input pair of 20 um fingers between the halves of its tail, `nfet_01v8_lvt` capacitors on PA and PB, seven guard rings, the two halves drawn as mirror images | drc, lvs, pex |
 
 The unrouted `sar10_array` (bottom plates only labelled) is still drawn by
 `alrun.cells.dac` as a fast case for the centroid tests, but `make all` no
@@ -64,6 +65,42 @@ the same wiring. Dummy fingers have their gate tied to the source next to them
 and are dropped by LVS as shorted devices, so the schematics leave them out.
 `alrun.primitives.guard` draws the closed tap rings, contacted up to met1 all
 round.
+
+`sar_comparator` takes the size of every device from `SIZES` at the top of
+`alrun/cells/comparator.py`. An entry gives the width per finger and the
+finger count, and a gate length where it is not 0.35 um, as for the capacitors
+XCA and XCB. The generator refuses a table it cannot draw. The two devices of
+an A/B pair must be equal, because one cell draws both. The input pair needs a
+multiple of 4 fingers a side, and the tail an even number of fingers. The
+schematic `cells/sar_comparator.spice` has one instance for each finger, and
+`make test` checks it against `SIZES`.
+
+The input pair sits in the lower p+ ring with half of the tail on each side
+of it. Above it, the cross-coupled nfets and the latch and reset pfets stand
+in one ring each on the centre line. Beside them, each half has a column of
+two rings: a p+ ring with the capacitor under the buffer and NOR nfets, and an
+n+ ring with the buffer and NOR pfets. The cell is 29.9 um wide and 41.8 um
+high. Each net leaves its met2 bars by via2 onto a met3 column, and XA/XB and
+OUTP/OUTN cross to the other half on met4 tracks of equal length. The
+capacitor gate shares one met2 line with the PA or PB bar of the cross nfet.
+The p+ rings are joined by met1 straps down both sides and by met1 from the
+cross nfet ring to the columns, and the n+ rings by met1 and nwell between
+them. CLKC is pinned on met3 at the lower edge, where a met4 line joins the
+two tail halves. OUTP and OUTN are pinned on met3 at the upper edge, INP and
+INN on met2 at the left and right edges, VSS on the left strap and VDD on the
+latch pfet ring.
+
+The capacitors have drain, source and body on VSS. LVS keeps them and
+compares their size, unlike the dummies of the pair, whose gate, drain and
+source are all on one net.
+
+The extracted wiring is not quite symmetric. INN runs out under the B half of
+the tail, and the pair contacts INN along its lower edge near the CLKC line.
+CLKC couples 0.95 fF to INN and 0.70 fF to INP. The OUTN track lies below
+the OUTP track and is the nearest met4 to the lines that carry XA and XB to
+the buffers. OUTN therefore takes about 0.45 fF from each latch node and OUTP
+0.06 fF. The latch nodes see this equally, so it only loads OUTN 0.3 fF more
+than OUTP.
 
 ## Routed DAC
 
@@ -180,7 +217,7 @@ centroid of every weight group on a drawn array (`make check-centroid` runs it
 on `cdac_example` and `sar10_dac`). `python -m alrun.checks.guard GDS CELL` finds every MOS gate
 of a drawn cell and passes it only inside a closed p+ ring on VSS (nfet) or n+
 ring in nwell on VDD (pfet), the net read from the labels connected to the ring
-(`make check-guard` runs it on the four transistor cells).
+(`make check-guard` runs it on the four transistor cells and `sar_comparator`).
 `python -m alrun.checks.shield GDS CELL` extracts the nets of a cell from its
 labels and passes it when every shape of the `TOP` net outside its capm lies
 under met5 of the VSS net (`make check-shield`). `python -m
