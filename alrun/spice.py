@@ -34,6 +34,12 @@ def subckt_ports(netlist: pathlib.Path, cell: str) -> list[str]:
     raise SpiceError(f"netlist {netlist} has no .subckt {cell}")
 
 
+# Drain current noise of a transistor whose drain current flows through VSENSE: HOUT turns it
+# into a voltage of 1 V/A, and the density at 1 GHz is printed as 'density' in A/sqrt(Hz).
+DRAIN_NOISE_OUTPUT = "HOUT OUT 0 VSENSE 1"
+DRAIN_NOISE_CONTROL = ["noise v(out) VG lin 1 1e9 1e9", "setplot noise1", "let density = onoise_spectrum", "print density"]
+
+
 def run_ngspice(deck: str, workdir: pathlib.Path, stem: str) -> str:
     """Run one deck in batch mode in workdir and return its printout; any failure or error line raises."""
     path = workdir / f"{stem}.sp"

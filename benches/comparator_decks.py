@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from alrun.spice import SpiceError as BenchError
-from alrun.spice import joined_lines, subckt_ports
+from alrun.spice import joined_lines, run_ngspice, subckt_ports
 
 CELL = "sar_comparator"
 PORTS = ["INP", "INN", "CLKC", "OUTP", "OUTN", "VDD", "VSS"]
@@ -130,3 +130,21 @@ def read_waveforms(path: pathlib.Path, count: int) -> tuple[np.ndarray, ...]:
     if data.shape[0] < 2 or data.shape[1] != 2 * count:
         raise BenchError(f"{path} holds {data.shape[1]} columns of {data.shape[0]} rows, not {2 * count}")
     return (data[:, 0],) + tuple(data[:, 2 * k + 1] for k in range(count))
+
+
+def transient(lines: list[str], tran: str, vectors: list[str], workdir: pathlib.Path, stem: str) -> tuple[np.ndarray, ...]:
+    """Run the deck's transient on one thread and read the vectors back on the print step."""
+    names = " ".join(f"v({vector})" for vector in vectors)
+    lines = lines + [
+        f".save {names}",
+        tran,
+        ".control",
+        "set num_threads=1",
+        "run",
+        f"linearize {names}",
+        f"wrdata {stem}.txt {names}",
+        ".endc",
+        ".end",
+    ]
+    run_ngspice("\n".join(lines) + "\n", workdir, stem)
+    return read_waveforms(workdir / f"{stem}.txt", len(vectors))

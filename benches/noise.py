@@ -10,7 +10,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from alrun.measure import comparator
-from alrun.spice import run_ngspice
+from alrun.spice import DRAIN_NOISE_CONTROL, DRAIN_NOISE_OUTPUT, run_ngspice
 from comparator_decks import (
     CELL,
     CYCLE_10MS,
@@ -25,10 +25,10 @@ from comparator_decks import (
     deck_head,
     devices_of,
     printed,
-    read_waveforms,
     rising_edges,
     sample_instants,
     staircase,
+    transient,
 )
 
 BOLTZMANN = 1.380649e-23
@@ -155,16 +155,13 @@ def noise_check(header, workdir, device: Device, nodes: dict[str, float], gm: fl
         f"VS NS 0 {nodes['source']}",
         "VSENSE ND D 0",
         f"XM D NG NS 0 {device.model} {device.parameters}",
-        "HOUT OUT 0 VSENSE 1",
+        DRAIN_NOISE_OUTPUT,
         ".control",
         "set num_threads=1",
         "op",
         f"let gm_static = @m.xm.m{device.model}[gm]",
         "print gm_static",
-        "noise v(out) VG lin 1 1e9 1e9",
-        "setplot noise1",
-        "let density = onoise_spectrum",
-        "print density",
+        *DRAIN_NOISE_CONTROL,
         ".endc",
         ".end",
     ]
@@ -209,21 +206,9 @@ def noise_run(header, netlist_text: str, workdir, vdd: float, evaluate: float) -
     noisy = workdir / "noisy.spice"
     noisy.write_text(netlist_text)
     lines = deck_head("sar_comparator: decisions with transient noise sources", header, noisy, vdd)
-    lines += [
-        f"VIN INP 0 pwl({staircase(VCM + levels, evaluate, RESET)})",
-        clock_source(vdd, evaluate, RESET),
-        ".save v(outp) v(outn)",
-        f".tran {HOLD / 2} {len(levels) * (evaluate + RESET)} 0 {HOLD}",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "linearize v(outp) v(outn)",
-        "wrdata decisions.txt v(outp) v(outn)",
-        ".endc",
-        ".end",
-    ]
-    run_ngspice("\n".join(lines) + "\n", workdir, "noise")
-    time, outp, outn = read_waveforms(workdir / "decisions.txt", 2)
+    lines += [f"VIN INP 0 pwl({staircase(VCM + levels, evaluate, RESET)})", clock_source(vdd, evaluate, RESET)]
+    tran = f".tran {HOLD / 2} {len(levels) * (evaluate + RESET)} 0 {HOLD}"
+    time, outp, outn = transient(lines, tran, ["outp", "outn"], workdir, "noise")
     instants = sample_instants(evaluate, RESET, len(levels))
     return levels, comparator.read_decisions(instants, time, outp, outn, vdd)
 
@@ -249,18 +234,10 @@ def decision_time(header, netlist, workdir, vdd: float) -> float:
         clock_source(vdd, DECISION_WINDOW, half),
         # the latch starts in the state opposite to the first decision
         f".ic v(outp)=0 v(outn)={vdd}",
-        # a step that divides the clock period has stopped ngspice at a CLKC edge with 'timestep too small'
-        f".tran 3p {len(inputs) * cycle} 0 {MAX_STEP}",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "linearize v(clkc) v(outp) v(outn)",
-        "wrdata decision.txt v(clkc) v(outp) v(outn)",
-        ".endc",
-        ".end",
     ]
-    run_ngspice("\n".join(lines) + "\n", workdir, "decision")
-    time, clock, outp, outn = read_waveforms(workdir / "decision.txt", 3)
+    # a step that divides the clock period has stopped ngspice at a CLKC edge with 'timestep too small'
+    tran = f".tran 3p {len(inputs) * cycle} 0 {MAX_STEP}"
+    time, outp, outn = transient(lines, tran, ["outp", "outn"], workdir, "decision")
     return max(decision_delays(time, outp, outn, rising_edges(DECISION_WINDOW, half, len(inputs)), vdd))
 
 

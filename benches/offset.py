@@ -9,7 +9,6 @@ import sys
 import numpy as np
 
 from alrun.measure import comparator
-from alrun.spice import run_ngspice
 from comparator_decks import (
     CYCLE_10MS,
     MAX_STEP,
@@ -18,9 +17,9 @@ from comparator_decks import (
     checked_inputs,
     clock_source,
     deck_head,
-    read_waveforms,
     sample_instants,
     staircase,
+    transient,
 )
 
 SPAN_MV = 20.0  # either side of VCM, four times the sigma the specification allows
@@ -37,22 +36,10 @@ def decisions(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path
     inputs = ramp()
     half = CYCLE_10MS / 2
     lines = deck_head("sar_comparator: offset from a rising staircase", header, netlist, vdd)
-    lines += [
-        f"VIN INP 0 pwl({staircase(VCM + inputs, half, half)})",
-        clock_source(vdd, half, half),
-        ".save v(outp) v(outn)",
-        # a step that divides the clock period has stopped ngspice at a CLKC edge with 'timestep too small'
-        f".tran 3p {len(inputs) * CYCLE_10MS} 0 {MAX_STEP}",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "linearize v(outp) v(outn)",
-        "wrdata ramp.txt v(outp) v(outn)",
-        ".endc",
-        ".end",
-    ]
-    run_ngspice("\n".join(lines) + "\n", workdir, "offset")
-    time, outp, outn = read_waveforms(workdir / "ramp.txt", 2)
+    lines += [f"VIN INP 0 pwl({staircase(VCM + inputs, half, half)})", clock_source(vdd, half, half)]
+    # a step that divides the clock period has stopped ngspice at a CLKC edge with 'timestep too small'
+    tran = f".tran 3p {len(inputs) * CYCLE_10MS} 0 {MAX_STEP}"
+    time, outp, outn = transient(lines, tran, ["outp", "outn"], workdir, "ramp")
     return inputs, comparator.decisions_at(sample_instants(half, half, len(inputs)), time, outp, outn, vdd)
 
 

@@ -233,3 +233,35 @@ def test_a_node_left_low_fails():
     noise.check_reset(reset_levels(pa=1.177, pb=1.177), 1.2)
     with pytest.raises(decks.BenchError, match="PA at 1.1750 V"):
         noise.check_reset(reset_levels(pa=1.175, pb=1.175), 1.2)
+
+
+def test_decision_time_agrees_with_an_ngspice_measure(tmp_path):
+    # the same 1 mV decision from the same latch state, timed by ngspice's own trig/targ
+    deck = tmp_path / "measure.sp"
+    deck.write_text(
+        "* one 1 mV decision timed by ngspice\n"
+        f".include {header(tmp_path)}\n.include {SCHEMATIC}\n"
+        "VDD VDD 0 1.2\nVSS VSS 0 0\nVCM INN 0 0.6\nVIN INP 0 0.601\n"
+        "VCK CLKC 0 pulse(0 1.2 3.125n 50p 50p 7.95n 11.125n)\n"
+        "XDUT INP INN CLKC OUTP OUTN VDD VSS sar_comparator\nCOP OUTP 0 5f\nCON OUTN 0 5f\n"
+        ".ic v(outp)=0 v(outn)=1.2\n.tran 3p 8n 0 50p\n"
+        ".meas tran delay trig v(clkc) val=0.6 rise=1 targ v(outp) val=0.6 rise=1\n"
+        ".control\nset num_threads=1\nrun\n.endc\n.end\n"
+    )
+    output = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True).stdout
+    measured = float(next(line.split()[2] for line in output.splitlines() if line.startswith("delay")))
+    bench = noise.decision_time(header(tmp_path), SCHEMATIC, tmp_path, 1.2)
+    assert bench == pytest.approx(measured, rel=0.05)
+
+
+def test_offset_follows_a_known_shift_of_the_reference(tmp_path):
+    # 2.1 mV dropped between the INN port and the comparator inside: it flips 2.1 mV early
+    core = SCHEMATIC.read_text().replace(".subckt sar_comparator ", ".subckt comparator_core ").replace(".ends sar_comparator", ".ends comparator_core")
+    shifted = tmp_path / "shifted.spice"
+    shifted.write_text(
+        core + ".subckt sar_comparator INP INN CLKC OUTP OUTN VDD VSS\n"
+        "VSHIFT INN INNX 2.1m\nXCORE INP INNX CLKC OUTP OUTN VDD VSS comparator_core\n.ends sar_comparator\n"
+    )
+    inputs, found = offset.decisions(header(tmp_path), shifted, tmp_path, 1.2)
+    flip = offset.comparator.flip_point(inputs, found)
+    assert flip.offset == pytest.approx(-2.1e-3, abs=offset.STEP_MV * 1e-3 / 2 + 1e-9)

@@ -8,7 +8,7 @@ import sys
 import tempfile
 from dataclasses import dataclass
 
-from alrun.spice import SpiceError, run_ngspice
+from alrun.spice import DRAIN_NOISE_CONTROL, DRAIN_NOISE_OUTPUT, SpiceError, run_ngspice
 
 BOLTZMANN = 1.380649e-23
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
@@ -137,7 +137,7 @@ def characterise(corner: str, workdir: pathlib.Path) -> Point:
         f"VG NG 0 {VCM} ac 1",
         "VSENSE ND D 0",
         f"XIN D NG 0 0 {NFET} w={INPUT_FINGER} l={L}",
-        "HOUT OUT 0 VSENSE 1",
+        DRAIN_NOISE_OUTPUT,
         f"VC NC 0 {vdd}",
         f"XCAP 0 NC 0 0 {NFET} w=4 l=4",
         f"VR NR 0 {vdd / 2}",
@@ -154,10 +154,7 @@ def characterise(corner: str, workdir: pathlib.Path) -> Point:
         f"let switch = {vdd / 2} / abs(i(vr))",
         f"let gm = {probe}[gm]",
         "print current gm_over_id vth junction oxide switch gm",
-        "noise v(out) VG lin 1 1e9 1e9",
-        "setplot noise1",
-        "let density = onoise_spectrum",
-        "print density",
+        *DRAIN_NOISE_CONTROL,
         ".endc",
         ".end",
     ]
