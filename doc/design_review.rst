@@ -29,8 +29,15 @@ Findings
      - gm from a noiseless transient at a fixed delay after CLKC rises, the
        ``.noise`` check at that bias, and a hand estimate of integration-phase
        noise compared once at tt.
-     - Not built yet: the ``noise`` bench and its hand-estimate test (comparator
-       step of the build order).
+     - The ``noise`` bench (``benches/noise.py``) on the extracted
+       ``sar_comparator``. It reads gm 100 ps after CLKC rises in a noiseless
+       transient, and in every run it holds one input transistor at that
+       instant's voltages in ``.noise`` and fails beyond 20 % (the ratio is
+       1.0003 to 1.0004 at the three corners). ``make check-noise-hand``
+       compares the tt figure, 106.4 uV, with sqrt(4kT gamma / (gm T)) from the
+       same run, 110.9 uV, and fails beyond a factor of 2. ``tests/test_comparator_benches.py``
+       checks the source sizing 2 sigma^2 hold = 4kT gamma gm against a hand
+       value (clean-clone CI, commit f75b39f).
    * - DR-2
      - A 5:1 boost capacitor and a 20 Ohm input path cap the gate drive at 0.83
        VDD, and HD2 of the tracking network lands at -55 to -61 dBc at ss_cold,
@@ -95,10 +102,17 @@ Findings
      - ``trrandom`` sources, at least 2000 decisions per corner, a project goal
        of 200 uV on the noise figure with a second fault entry on it. The design
        is never made noisier to catch the fault.
-     - Not built yet: the ``noise`` bench and both input_pair_half entries
-       (comparator step). The pair that the fault halves will be drawn by
-       ``alrun.primitives.pair``, signed off today in the ``abba_pair`` test
-       cell (drc, lvs, pex in ``signoff run signoff/sar10.toml``).
+     - The ``noise`` bench runs 2000 comparisons a corner with ``trrandom``
+       sources under the run's seed, and the goal holds ``spec.comparator_noise``
+       to 200 uV (167.0 uV at ff_hot, clean-clone CI, commit f75b39f). The
+       input_pair_half entry on row comparator_noise does not catch the fault,
+       as the finding predicted: the noise rises 1.10 to 1.20 times, to
+       127.6 uV at tt, 73.2 uV at ss_cold and 186.6 uV at ff_hot, because the
+       capacitors hold most of the integration charge and gm/Id does not
+       change with W. signoff refuses a fault entry on a goal, so ``make
+       check-goal-fault`` stands in for the second entry and finds the fault
+       under the 200 uV goal as well. Both entries stand on
+       ``signoff/pending`` with these figures.
    * - DR-8
      - The CI budget did not close (70 to 160 CPU-minutes against 80).
      - medium
@@ -109,7 +123,14 @@ Findings
        each corner and sample, 46 runs with the j3_half fault, at about 0.5 s
        of CPU each (``/usr/bin/time make bench-linearity`` at tt, commit
        9894054) against the 8 CPU-minutes of its line in the plan. The
-       other simulation benches that the table budgets are not built yet.
+       ``noise`` bench takes 4.3, 6.7 and 4.4 CPU-minutes at tt, ss_cold
+       and ff_hot (``/usr/bin/time signoff sim signoff/sar10.toml noise
+       --corner C``, commit e4840cd), so with the three runs of the
+       input_pair_half fault it comes to about 32 CPU-minutes against the 10
+       of its line. The ``offset`` bench
+       takes about 7 s a sample, 5 CPU-minutes for 40 samples against 4. Both
+       lines are over the plan and wait for the table to be changed at a
+       review. The other simulation benches are not built yet.
 
 Primitives
 ----------

@@ -33,7 +33,8 @@ RESET_FINGERS = 2  # of a whole number of microns each
 # Wiring on each P node in the extraction of the first sizing, most of it between the input fingers
 OTHER_P = 35e-15
 # The latch keeps integrating after the P nodes have fallen by Vth, so the extracted noise bench of the
-# first sizing gave a variance 1.9 times below 4kT gamma / (gm/Id C Vth) at ff_hot for its 250 fF.
+# first sizing gave a variance 2.2 times below 4kT gamma / (gm/Id C Vth) at ff_hot for its 220 fF.
+# 1.9 keeps some of that as margin.
 INTEGRATION_GAIN = 1.9
 
 # CORNERS

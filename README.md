@@ -79,8 +79,8 @@ The input pair sits in the lower p+ ring with half of the tail on each side
 of it. Above it, the cross-coupled nfets and the latch and reset pfets stand
 in one ring each on the centre line. Beside them, each half has a column of
 two rings: a p+ ring with the capacitor under the buffer and NOR nfets, and an
-n+ ring with the buffer and NOR pfets. The cell is 29.9 um wide and 41.8 um
-high. Each net leaves its met2 bars by via2 onto a met3 column, and XA/XB and
+n+ ring with the buffer and NOR pfets. The cell is 29.9 um wide and 38.7 um
+high (`make gds`, commit f75b39f). Each net leaves its met2 bars by via2 onto a met3 column, and XA/XB and
 OUTP/OUTN cross to the other half on met4 tracks of equal length. The
 capacitor gate shares one met2 line with the PA or PB bar of the cross nfet.
 The p+ rings are joined by met1 straps down both sides and by met1 from the
@@ -94,9 +94,10 @@ The capacitors have drain, source and body on VSS. LVS keeps them and
 compares their size, unlike the dummies of the pair, whose gate, drain and
 source are all on one net.
 
-The extracted wiring is not quite symmetric. INN runs out under the B half of
-the tail, and the pair contacts INN along its lower edge near the CLKC line.
-CLKC couples 0.95 fF to INN and 0.70 fF to INP. The OUTN track lies below
+The extracted wiring is not quite symmetric (the netlist that signoff
+extracted in the clean-clone CI run at commit f75b39f). INN runs out under
+the B half of the tail, and the pair contacts INN along its lower edge near
+the CLKC line. CLKC couples 0.95 fF to INN and 0.70 fF to INP. The OUTN track lies below
 the OUTP track and is the nearest met4 to the lines that carry XA and XB to
 the buffers. OUTN therefore takes about 0.45 fF from each latch node and OUTP
 0.06 fF. The latch nodes see this equally, so it only loads OUTN 0.3 fF more
@@ -210,6 +211,164 @@ DNL and 0.2706 LSB at code 747 for INL, against 0.1406 and 0.2740 from the ramp.
 Every code agrees within 1/64 LSB, the step of the ramp (`make test`, commit
 9894054).
 
+## Comparator
+
+`sar_comparator` is a strong-arm latch with an NMOS input pair, followed by
+inverter buffers and a NOR SR latch that holds the decision through reset.
+While CLKC is low, pfets precharge the input-pair drains (PA, PB) and the latch
+nodes (XA, XB) to VDD and the buffers hold the SR latch. When CLKC rises, the
+tail turns on, the pair discharges PA and PB at rates set by INP and INN, the
+cross-coupled devices regenerate XA and XB, and the side that falls first sets
+the SR latch through its buffer.
+
+| port | meaning |
+|---|---|
+| INP | input, the top plate in the core |
+| INN | reference input, VCM (0.6 V) in the core |
+| CLKC | evaluates while high, resets while low |
+| OUTP, OUTN | full-rail decision, OUTP high when INP is above INN, held through reset |
+| VDD, VSS | 1.2 V supply and ground |
+
+The noise is set by the charge that the pair integrates on PA and PB before the
+latch takes over, so each drain carries an `nfet_01v8_lvt` capacitor (XCA,
+XCB) besides the pair's own junctions. `tools/comparator_sizing.py` sizes the
+cell from the operating point at VCM = 0.6 V and writes the schematic (`make
+schematics`). It runs one 20 um input finger at VGS = VCM and VDS = VDD at tt,
+ss_cold and ff_hot for the current density, gm/Id, Vth and the kit's drain
+noise (gamma, from `.noise` at 1 GHz), and then:
+
+- takes the integration capacitance for the 180 uV design target from
+  sigma^2 = 4kT gamma / (g (gm/Id) C Vth) at the noisiest corner, where g =
+  1.9 is the gain that the latch adds after PA and PB have fallen by Vth;
+- sizes the pair and the tail so that the ss_cold current integrates that
+  charge within 0.85 of 3.1 ns less the 2.1 ns that regeneration, buffers
+  and latch took at ss_cold on the extracted layout of the first sizing;
+- takes the capacitor's length from what the junctions and 35 fF of wiring do
+  not hold, and the P-node reset pfets from ten time constants in the 3.125
+  ns reset of a 10 MS/s cycle.
+
+The three constants g, 2.1 ns and 35 fF come from a first sizing with g = 1,
+which aimed at 204 fF on each P node (capacitors of 4 um by 5.7 um and 8 um
+reset fingers). We ran it through `signoff run signoff/sar10.toml -v` on the
+working tree before commit f75b39f. Its P nodes carried 35 fF of wiring, so
+they held 220 fF in all. Its extracted noise at ff_hot was 117.0 uV, where
+the formula with g = 1 gives 174 uV for 220 fF, so g = (174 / 117)^2 = 2.2.
+The tool takes 1.9 to keep some margin. With g = 2.2 it would predict 180 x
+sqrt(1.9 / 2.2) = 167 uV for the final cell at ff_hot, as measured below.
+The noise bench's decision deck, run by hand on the same extracted netlist at
+ss_cold, took 3.42 ns for 1 mV, of which 1.25 ns passed before PA and PB
+reached half of VDD. That design was quieter than it needed to be and too
+slow at ss_cold. The tool with these constants gives the cell below.
+
+The latch, buffer and NOR devices are fixed in the tool. They were chosen
+from decision-time runs of the schematic. The operating point and the chosen
+values are in the header of `cells/sar_comparator.spice`, and `make test`
+keeps the committed schematic equal to the tool's output and to `SIZES` of
+the layout generator.
+
+| device | size | what sets it |
+|---|---|---|
+| XIA, XIB (pair), XT (tail) | 8 fingers of 20 um / 0.35 um each | current at ss_cold for the decision time |
+| XCA, XCB | 4 um / 2 um | 107.5 fF on each P node for 180 uV at ff_hot |
+| XRC, XRD (P reset) | 2 fingers of 4 um | ten time constants in 3.125 ns |
+| latch, buffers, NOR latch | 0.5 to 1 um fingers | decision-time runs |
+
+### Benches
+
+All three run on the netlist that signoff extracts.
+
+- `benches/noise.py` (`make bench-noise`, a command bench) first converts
+  +1 mV and -1 mV alternately, with CLKC low for the 3.125 ns reset of a 10
+  MS/s cycle and then high for 8 ns, and prints the slowest time from the CLKC
+  rise to the 50 % point of the output that rises as `decision_ns`. The
+  printed row comparator_decision_time and its goal hold it to the 3.1 ns of
+  the 10 MS/s half cycle. A noiseless transient with both inputs
+  at VCM then reads gm of every transistor 100 ps after CLKC rises, the
+  voltages of one input transistor at that instant, the time the P nodes take
+  to fall by 0.45 V, and the inner nodes at the end of reset, which must lie
+  within 1 mV of each other (A against B). One input transistor is then held
+  at those voltages in a `.noise` run, which gives the kit's gamma at that
+  bias and must agree within 20 % with 4kT gamma gm from the transient gm. A
+  `trrandom` Gaussian current source of that density is then placed from drain
+  to source of every transistor, and 2000 comparisons are made at ten fixed
+  input levels from -600 to +600 uV, shuffled with a fixed seed, with CLKC
+  high for 2.5 decision times rounded up to 0.5 ns and low for 3.125 ns.
+  `alrun.measure.comparator` fits the probability of a one to a Gaussian by
+  maximum likelihood and the bench prints the sigma as `noise_uv`, with its
+  standard error, the fitted offset, the count of comparisons still undecided
+  when read (left out of the fit, at most 10) and the hand estimate
+  sqrt(4kT gamma / (gm T)), with gm of the INP half and T the fall time of
+  the P nodes.
+- `benches/offset.py` (`make bench-offset`) steps INP from -20 mV to +20 mV
+  around VCM in 0.5 mV steps, one noiseless comparison a step at 10 MS/s, and
+  prints the midpoint between the last zero and the first one as `offset_mv`.
+  It runs in the 40 mismatch samples of the stretch row.
+- `benches/kickback.sp` holds INP on 21.4 pF (the array and its wiring) and
+  feeds INN from VCM through 1 kOhm with no decoupling capacitor, and prints
+  the largest disturbance of each input over one comparison (`kick_top_uv`,
+  `kick_vcm_uv`, `kick_uv`) and the change of INP - INN from one CLKC rise to
+  the next (`residual_uv`).
+
+The `trrandom` hold is 100 ps. ngspice restarts its time step at every new
+value, so the hold sets the run time, and 100 ps passes the integration
+phase, which lasts 0.16 to 0.63 ns, with little loss.
+
+### Figures
+
+The extracted cell measures as below in the clean-clone CI run at commit
+f75b39f (`bash .ci/run`, which runs `signoff run signoff/sar10.toml`). The
+row limit on noise is 250 uV at every corner, and our own goals are 200 uV on
+noise and 3.1 ns on the decision time.
+
+| corner | noise | standard error | hand estimate | gamma | 1 mV decision | kick on INP | kick on INN |
+|---|---|---|---|---|---|---|---|
+| tt | 106.4 uV | 5.0 uV | 110.9 uV | 1.58 | 1.50 ns | 8.0 mV | 152 mV |
+| ss_cold | 66.5 uV | 3.9 uV | 79.4 uV | 1.23 | 2.78 ns | 6.3 mV | 111 mV |
+| ff_hot | 167.0 uV | 7.0 uV | 135.1 uV | 1.77 | 1.13 ns | 9.6 mV | 208 mV |
+
+- The `.noise` check agrees within 0.04 % at every corner, and the hand
+  estimate lies within a factor of 1.24 of the transient figure (`make
+  check-noise-hand` judges the tt pair). At ss_cold 5 of the 2000 comparisons
+  were still metastable when read and were left out of the fit.
+- The noise rises with temperature and with the ff corner, because gm/Id falls
+  from 23.6 to 11.8 and the kit's gamma rises from 1.23 to 1.77 (the
+  sizing tool's operating point, in the schematic header). ff_hot therefore
+  sets the capacitors.
+- The offset sigma over the 40 mismatch samples at tt is 1.22 mV against the
+  5 mV of its stretch row. The kit gives each finger of the pair a Vth sigma
+  of 5.456 mV um over sqrt(W L), 2.06 mV for 20 um by 0.35 um, so the pair
+  alone accounts for sqrt(2) x 2.06 / sqrt(8) = 1.03 mV and the latch devices
+  for the rest. `tests/test_comparator_benches.py` shifts INN by 2.1 mV
+  inside the schematic and expects the bench to find it within half a step.
+  Without mismatch the staircase flips between 0 and 0.5 mV (`signoff sim
+  signoff/sar10.toml offset --corner tt --samples 0`, commit f75b39f), in
+  line with the fitted offsets of 0 to 43 uV.
+- Kickback is large because the pair is wide. When CLKC rises, the tail pulls
+  the sources down and the gate-source capacitance of 160 um of pair takes
+  charge from both inputs. At tt the 8.0 mV dip of 21.4 pF is 171 fC, about
+  0.6 V of tail swing on 0.29 pF, which is close to the gate capacitance of
+  160 um by 0.35 um. The 21.4 pF of the array dips by 6 to 10 mV and the
+  unbypassed 1 kOhm VCM source by 110 to 210 mV. Both recover within the
+  comparison, and INP - INN changes by no more than 3.3 uV from one CLKC rise
+  to the next. The core will need a decoupling capacitor on VCM, because the
+  kick on INN is not common to INP while the pair integrates.
+- The noise bench takes 4.3, 6.7 and 4.4 CPU-minutes at tt, ss_cold and
+  ff_hot, most of it the 2000 noisy comparisons (`/usr/bin/time signoff sim
+  signoff/sar10.toml noise --corner C`, commit e4840cd, same figures as
+  above), and the offset bench about 7 s a sample. With the fault run, the
+  comparator benches take about 37 of the 80 CPU-minutes that the plan
+  allows CI, against the 14 that its table gives them.
+
+The halved input pair of the input_pair_half fault does not raise the noise
+enough to be caught. The capacitors, not the pair, hold most of the
+integration capacitance, and gm/Id does not change with W at a fixed input
+common mode. The fault run of the same CI run gives 127.6 uV at tt, 73.2 uV
+at ss_cold and 186.6 uV at ff_hot, against 106.4, 66.5 and 167.0 uV, so
+neither the 250 uV row nor the 200 uV goal fails. It does slow the 1 mV
+decision at ss_cold to 3.27 ns, past the 3.1 ns goal. Both entries stand on
+`signoff/pending` with these figures. The design is not made noisier to
+catch the fault.
+
 ## Checks
 
 `python -m alrun.checks.centroid GDS CELL --bits N --jumps J` judges the
@@ -230,11 +389,19 @@ report, `alrun.route.overlap`, which counts facing area layer pair by layer
 pair with every shape in between as a screen, and the area capacitance of the
 kit's Magic tech file. Sidewall and fringe capacitance are not in it. `make
 checks` runs all four, and CI runs it after the build. CI also runs `make
-check-coupling-extracted` and `make check-weights` after signoff, on the
-netlist that signoff extracts. `python -m alrun.checks.weights NETLIST
+check-coupling-extracted`, `make check-weights`, `make check-noise-hand` and
+`make check-goal-fault` after signoff, on what signoff extracted and ran. `python -m alrun.checks.weights NETLIST
 WEIGHTS --bits N --jumps J` compares the weights that the linearity bench wrote
 with the hand sum of the extracted capacitors described above, and fails a
-group more than 0.01 units away.
+group more than 0.01 units away. `python -m alrun.checks.noise_hand LOG`
+compares the `noise_uv` that one run of the noise bench printed with its
+`hand_uv` and fails outside a factor of 2 (`make check-noise-hand` reads the
+tt run). `python -m alrun.checks.goal_fault RUNS --figure F --max M` reads the
+figure from every corner's run of a bench in a fault run and passes when the
+largest breaks the goal's bound. `make check-goal-fault` applies it to the
+input_pair_half run and the 200 uV noise goal, because signoff cannot plant a
+fault on a goal. A fault that the goal does not catch is listed in
+`signoff/pending` and leaves CI green, and a fault run it cannot read fails CI.
 
 `signoff run` plants each fault of `tests/faults/` in a copy of the project and
 expects a check to fail:
@@ -245,6 +412,7 @@ expects a check to fail:
 | guard_ring_deleted | `nfet_finger` is drawn without its p+ ring | `make check-guard` |
 | top_bottom_short | a via3 and a met4 strap join one A7 bottom plate of `sar10_dac` to the comb | lvs of `sar10_dac` |
 | j3_half | A3 and S3 of `sar10_dac` are drawn with 86 units each in the layout and the schematic, and their other units join AU and SU | spec row dnl (1.44 LSB at every corner, 282 missing codes) |
+| input_pair_half | the input pair of `sar_comparator` is drawn and netlisted with 10 um fingers in place of 20 um | spec row comparator_noise, and the 200 uV noise goal through `make check-goal-fault` (neither catches it, see Comparator) |
 
 Cases our tests hold
 that fail today are listed in `doc/misses.rst`, and the design review is
@@ -255,6 +423,9 @@ tracked in `doc/design_review.rst`.
 | bench | figure | what it does |
 |---|---|---|
 | `benches/linearity.py` | `linearity.dnl_lsb`, `linearity.inl_lsb` | 22 AC analyses of the extracted `sar10_dac` in one ngspice process, then the behavioural loop on a ramp of 64 points per LSB (see Linearity) |
+| `benches/noise.py` | `noise.noise_uv`, `noise.decision_ns` | 2000 comparisons of the extracted `sar_comparator` with `trrandom` sources sized from the transient gm, and a probability-of-one fit (see Comparator) |
+| `benches/offset.py` | `offset.offset_mv` | one noiseless staircase from -20 to +20 mV in each mismatch sample |
+| `benches/kickback.sp` | `kickback.kick_uv` | disturbance of both inputs over one comparison, 21.4 pF on INP and 1 kOhm to VCM on INN |
 | `benches/mirror.sp` | `mirror.ratio_error_pct` | 10 uA into the diode of `nmos_mirror` with the output held at half the supply, and the error of the output current against 4 times the input |
 
 The mirror figure is a printed row (`mirror_ratio_error`) with an unbounded goal
