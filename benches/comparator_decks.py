@@ -1,7 +1,11 @@
 from __future__ import annotations
 
+import argparse
+import math
+import os
 import pathlib
 import re
+import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -31,6 +35,33 @@ class Device:
     body: str
     model: str
     parameters: str
+
+
+@dataclass
+class Inputs:
+    header: pathlib.Path
+    netlist: pathlib.Path
+    workdir: pathlib.Path
+    vdd: float
+    temp: float
+
+
+def command_inputs(bench: str, description: str, argv, temperature: bool) -> Inputs | None:
+    """What signoff hands a command bench, or the same given as options; None after saying what is missing."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")))
+    args = parser.parse_args(argv)
+    if not args.header or not args.netlist or not math.isfinite(args.vdd) or (temperature and not math.isfinite(args.temp)):
+        needed = "SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD" + (" and SIGNOFF_TEMP" if temperature else "")
+        print(f"{bench}: {needed} (or the options) are needed", file=sys.stderr)
+        return None
+    workdir = pathlib.Path(args.workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    return Inputs(pathlib.Path(args.header).resolve(), pathlib.Path(args.netlist).resolve(), workdir, args.vdd, args.temp)
 
 
 def checked_inputs(header: pathlib.Path, netlist: pathlib.Path) -> None:

@@ -1,8 +1,6 @@
 from __future__ import annotations
 
-import argparse
 import math
-import os
 import pathlib
 import sys
 from dataclasses import dataclass
@@ -22,6 +20,7 @@ from comparator_decks import (
     Device,
     checked_inputs,
     clock_source,
+    command_inputs,
     deck_head,
     devices_of,
     printed,
@@ -253,30 +252,22 @@ def decision_delays(time, outp, outn, edges, vdd: float) -> list[float]:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description="input-referred noise of the comparator from transient noise sources")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
-    parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")))
-    args = parser.parse_args(argv)
-    if not args.header or not args.netlist or not math.isfinite(args.vdd) or not math.isfinite(args.temp):
-        print("noise: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_TEMP (or the options) are needed", file=sys.stderr)
+    given = command_inputs("noise", "input-referred noise of the comparator from transient noise sources", argv, temperature=True)
+    if given is None:
         return 2
-    workdir = pathlib.Path(args.workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    header, netlist = pathlib.Path(args.header).resolve(), pathlib.Path(args.netlist).resolve()
+    header, netlist, workdir = given.header, given.netlist, given.workdir
+    vdd, temp = given.vdd, given.temp
     try:
         checked_inputs(header, netlist)
         devices = devices_of(netlist)
-        delay = decision_time(header, netlist, workdir, args.vdd)
+        delay = decision_time(header, netlist, workdir, vdd)
         evaluate = evaluation_time(delay)
-        bias = bias_run(header, netlist, workdir, args.vdd, devices, evaluate)
+        bias = bias_run(header, netlist, workdir, vdd, devices, evaluate)
         reference = input_device(devices)
-        check = noise_check(header, workdir, reference, bias.nodes, bias.gm[reference.name], args.temp)
+        check = noise_check(header, workdir, reference, bias.nodes, bias.gm[reference.name], temp)
         if abs(check.ratio - 1) > NOISE_CHECK_LIMIT:
             raise BenchError(f".noise gives {check.ratio:.3f} times the sized drain noise density of {reference.name}, outside {NOISE_CHECK_LIMIT:.0%}")
-        levels, found = noise_run(header, noisy_netlist(netlist, devices, bias.gm, check.gamma, args.temp), workdir, args.vdd, evaluate)
+        levels, found = noise_run(header, noisy_netlist(netlist, devices, bias.gm, check.gamma, temp), workdir, vdd, evaluate)
         levels, decisions, undecided = decided(levels, found)
         fit = comparator.probit_fit(levels, decisions)
     except (BenchError, ValueError) as error:
@@ -285,7 +276,7 @@ def main(argv=None) -> int:
 
     # HAND ESTIMATE
     gm_input = sum(bias.gm[d.name] for d in devices if d.gate == "INP")
-    thermal = 4 * BOLTZMANN * (args.temp + 273.15)
+    thermal = 4 * BOLTZMANN * (temp + 273.15)
     hand = math.sqrt(thermal * check.gamma / (gm_input * bias.integration))
 
     # FIGURES

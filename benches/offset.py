@@ -1,8 +1,5 @@
 from __future__ import annotations
 
-import argparse
-import math
-import os
 import pathlib
 import sys
 
@@ -16,6 +13,7 @@ from comparator_decks import (
     BenchError,
     checked_inputs,
     clock_source,
+    command_inputs,
     deck_head,
     sample_instants,
     staircase,
@@ -44,21 +42,13 @@ def decisions(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description="comparator offset from one noiseless staircase ramp")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
-    args = parser.parse_args(argv)
-    if not args.header or not args.netlist or not math.isfinite(args.vdd):
-        print("offset: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD (or the options) are needed", file=sys.stderr)
+    given = command_inputs("offset", "comparator offset from one noiseless staircase ramp", argv, temperature=False)
+    if given is None:
         return 2
-    workdir = pathlib.Path(args.workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    header, netlist = pathlib.Path(args.header).resolve(), pathlib.Path(args.netlist).resolve()
+    header, netlist, workdir, vdd = given.header, given.netlist, given.workdir, given.vdd
     try:
         checked_inputs(header, netlist)
-        inputs, found = decisions(header, netlist, workdir, args.vdd)
+        inputs, found = decisions(header, netlist, workdir, vdd)
         flip = comparator.flip_point(inputs, found)
     except (BenchError, ValueError) as error:
         print(f"offset: {error}", file=sys.stderr)

@@ -255,7 +255,7 @@ they held 220 fF in all. Its extracted noise at ff_hot was 117.0 uV, where
 the formula with g = 1 gives 174 uV for 220 fF, so g = (174 / 117)^2 = 2.2.
 The tool takes 1.9 to keep some margin. With g = 2.2 it would predict 180 x
 sqrt(1.9 / 2.2) = 167 uV for the final cell at ff_hot, as measured below.
-The noise bench's decision deck, run by hand on the same extracted netlist at
+The noise bench's decision deck, run outside signoff on the same extracted netlist at
 ss_cold, took 3.42 ns for 1 mV, of which 1.25 ns passed before PA and PB
 reached half of VDD. That design was quieter than it needed to be and too
 slow at ss_cold. The tool with these constants gives the cell below.
