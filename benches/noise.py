@@ -283,6 +283,7 @@ def main(argv=None) -> int:
     print(f"noise_uv = {fit.sigma * 1e6:.2f}")
     print(f"noise_error_uv = {fit.sigma_error * 1e6:.2f}")
     print(f"fit_offset_uv = {fit.offset * 1e6:.2f}")
+    print(f"fit_offset_error_uv = {fit.offset_error * 1e6:.2f}")
     print(f"decisions = {len(decisions)}")
     print(f"undecided = {undecided}")
     print(f"hand_uv = {hand * 1e6:.2f}")

@@ -295,7 +295,7 @@ All three run on the netlist that signoff extracts.
   high for 2.5 decision times rounded up to 0.5 ns and low for 3.125 ns.
   `alrun.measure.comparator` fits the probability of a one to a Gaussian by
   maximum likelihood and the bench prints the sigma as `noise_uv`, with its
-  standard error, the fitted offset, the count of comparisons still undecided
+  standard error, the fitted offset and its standard error, the count of comparisons still undecided
   when read (left out of the fit, at most 10) and the hand estimate
   sqrt(4kT gamma / (gm T)), with gm of the INP half and T the fall time of
   the P nodes.
