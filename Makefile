@@ -96,3 +96,4 @@ clean:
 schematics:
 	$(PYTHON) tools/sar10_dac_schematic.py cells/sar10_dac.spice
 	$(PYTHON) tools/comparator_sizing.py cells/sar_comparator.spice
+	$(PYTHON) tools/switches_schematic.py cells

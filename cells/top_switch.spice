@@ -1,0 +1,12 @@
+* top_switch: top plate to VCM while its boosted gate BOOT is high
+* Written by tools/switches_schematic.py, not from the layout.
+.subckt top_switch TOP VCM BOOT VSS
+XS_1 TOP BOOT VCM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35
+XS_2 TOP BOOT VCM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35
+XS_3 TOP BOOT VCM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35
+XS_4 TOP BOOT VCM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35
+XS_5 TOP BOOT VCM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35
+XS_6 TOP BOOT VCM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35
+XS_7 TOP BOOT VCM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35
+XS_8 TOP BOOT VCM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35
+.ends
