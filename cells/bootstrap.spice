@@ -2,8 +2,14 @@
 * Written by tools/switches_schematic.py, not from the layout.
 .subckt bootstrap IN EN BOOT VDD VSS
 * CLOCK
-XIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XIP_1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
+XIP_2 ENB EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
+XIN_1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XIN_2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XDP ENBB ENB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XDN ENBB ENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XEP ENBD ENBB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
+XEN ENBD ENBB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 * BOOST CAPACITOR
 XC_1 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
 XC_2 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
@@ -46,14 +52,11 @@ XC_38 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
 XC_39 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
 XC_40 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
 * CHARGE, BOOST AND DISCHARGE
-XN1_1 X ENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35
-XN1_2 X ENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35
+XN1_1 X ENBD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35
+XN1_2 X ENBD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35
 XP2_1 CT BOOT VDD CT sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
 XP2_2 CT BOOT VDD CT sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
-XP3_1 BOOT P CT CT sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
-XP3_2 BOOT P CT CT sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
-XP3_3 BOOT P CT CT sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
-XP3_4 BOOT P CT CT sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
+XP3 BOOT P CT CT sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
 XN4_1 X BOOT IN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35
 XN4_2 X BOOT IN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35
 XN5 P BOOT X VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35

@@ -23,7 +23,7 @@
 * S11        1  0.42x1    0.42x1    0.42x1    1x1       0.5x1   
 * AU         1  0.42x1    0.42x1    0.42x1    1x1       0.5x1   
 * SU         1  0.42x1    0.42x1    0.42x1    1x1       0.5x1   
-.subckt sar10_switches A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 AU SU ADD2 ADD3 ADD4 ADD5 ADD6 ADD7 ADD8 ADD9 ADD10 ADD11 SUB2 SUB3 SUB4 SUB5 SUB6 SUB7 SUB8 SUB9 SUB10 SUB11 TRACK VIN BOOT VREF VDD VSS
+.subckt sar10_switches A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 AU SU ADD2 ADD3 ADD4 ADD5 ADD6 ADD7 ADD8 ADD9 ADD10 ADD11 SUB2 SUB3 SUB4 SUB5 SUB6 SUB7 SUB8 SUB9 SUB10 SUB11 TRACK TRACKD VIN BOOT VREF VDD VSS
 * HOLD: high once TRACK has been low for the delay of the chain
 XD1P TD1 TRACK VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XD1N TD1 TRACK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
@@ -33,14 +33,31 @@ XD3P TD3 TD2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XD3N TD3 TD2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
 XD4P TD TD3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XD4N TD TD3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XHPA XH_M TRACK VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XHPB HOLD0 TD XH_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XHNA HOLD0 TRACK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XHNB HOLD0 TD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XHBP HOLDB HOLD0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XHBN HOLDB HOLD0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
-XHCP HOLD HOLDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XHCN HOLD HOLDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XHPA XH_M TRACK VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XHPB HOLD0 TD XH_M VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XHNA HOLD0 TRACK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XHNB HOLD0 TD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XHBP HOLDB HOLD0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XHBN HOLDB HOLD0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
+XHAP HOLDX HOLD0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35
+XHAN HOLDX HOLD0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35
+XHCP HOLD HOLDX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
+XHCN HOLD HOLDX VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35
+* TRACKD: TRACK for the input bootstrap, raised only once every pattern device has let go
+XQ1P HOLDB1 HOLDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XQ1N HOLDB1 HOLDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XQ2P HOLDB2 HOLDB1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XQ2N HOLDB2 HOLDB1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XQ3P HOLDB3 HOLDB2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XQ3N HOLDB3 HOLDB2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XQ4P HOLDBD HOLDB3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XQ4N HOLDBD HOLDB3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XTPA TRACKDB TRACK VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XTPB TRACKDB HOLDBD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XTNA TRACKDB TRACK XT_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XTNB XT_M HOLDBD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XTDP TRACKD TRACKDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
+XTDN TRACKD TRACKDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 * GROUP A2
 XIA2_1 A2 BOOT VIN VSS sky130_fd_pr__nfet_01v8_lvt w=4.97 l=0.35
 XIA2_2 A2 BOOT VIN VSS sky130_fd_pr__nfet_01v8_lvt w=4.97 l=0.35
@@ -68,12 +85,12 @@ XBA2PA XBA2_M HOLDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBA2PB DNA2 ADD2 XBA2_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBA2NA DNA2 HOLDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
 XBA2NB DNA2 ADD2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPA2PA XPA2_M UPA2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPA2PB GPBA2 GNA2 XPA2_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPA2NA GPBA2 UPA2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPA2NB GPBA2 GNA2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPA2PA XPA2_M UPA2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPA2PB GPBA2 GNA2 XPA2_M VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPA2NA GPBA2 UPA2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XPA2NB GPBA2 GNA2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XPA2IP GPA2 GPBA2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.84 l=0.35
-XPA2IN GPA2 GPBA2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.42 l=0.35
+XPA2IN GPA2 GPBA2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.84 l=0.35
 XNA2PA GNBA2 DNA2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNA2PB GNBA2 GPA2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNA2NA GNBA2 DNA2 XNA2_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -111,12 +128,12 @@ XBA3PA XBA3_M HOLDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBA3PB DNA3 ADD3 XBA3_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBA3NA DNA3 HOLDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
 XBA3NB DNA3 ADD3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPA3PA XPA3_M UPA3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPA3PB GPBA3 GNA3 XPA3_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPA3NA GPBA3 UPA3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPA3NB GPBA3 GNA3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPA3PA XPA3_M UPA3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPA3PB GPBA3 GNA3 XPA3_M VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPA3NA GPBA3 UPA3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XPA3NB GPBA3 GNA3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XPA3IP GPA3 GPBA3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.44 l=0.35
-XPA3IN GPA3 GPBA3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.72 l=0.35
+XPA3IN GPA3 GPBA3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.44 l=0.35
 XNA3PA GNBA3 DNA3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNA3PB GNBA3 GPA3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNA3NA GNBA3 DNA3 XNA3_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -143,12 +160,12 @@ XBA4PA XBA4_M HOLDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBA4PB DNA4 ADD4 XBA4_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBA4NA DNA4 HOLDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
 XBA4NB DNA4 ADD4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPA4PA XPA4_M UPA4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPA4PB GPBA4 GNA4 XPA4_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPA4NA GPBA4 UPA4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPA4NB GPBA4 GNA4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPA4PA XPA4_M UPA4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPA4PB GPBA4 GNA4 XPA4_M VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPA4NA GPBA4 UPA4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XPA4NB GPBA4 GNA4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XPA4IP GPA4 GPBA4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.58 l=0.35
-XPA4IN GPA4 GPBA4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.79 l=0.35
+XPA4IN GPA4 GPBA4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.58 l=0.35
 XNA4PA GNBA4 DNA4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNA4PB GNBA4 GPA4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNA4NA GNBA4 DNA4 XNA4_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -172,12 +189,12 @@ XBA5PA XBA5_M HOLDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBA5PB DNA5 ADD5 XBA5_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBA5NA DNA5 HOLDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
 XBA5NB DNA5 ADD5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPA5PA XPA5_M UPA5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPA5PB GPBA5 GNA5 XPA5_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPA5NA GPBA5 UPA5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPA5NB GPBA5 GNA5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPA5PA XPA5_M UPA5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPA5PB GPBA5 GNA5 XPA5_M VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPA5NA GPBA5 UPA5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XPA5NB GPBA5 GNA5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XPA5IP GPA5 GPBA5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.14 l=0.35
-XPA5IN GPA5 GPBA5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.57 l=0.35
+XPA5IN GPA5 GPBA5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.14 l=0.35
 XNA5PA GNBA5 DNA5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNA5PB GNBA5 GPA5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNA5NA GNBA5 DNA5 XNA5_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -199,12 +216,12 @@ XBA6PA XBA6_M HOLDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBA6PB DNA6 ADD6 XBA6_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBA6NA DNA6 HOLDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
 XBA6NB DNA6 ADD6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPA6PA XPA6_M UPA6 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPA6PB GPBA6 GNA6 XPA6_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPA6NA GPBA6 UPA6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPA6NB GPBA6 GNA6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPA6PA XPA6_M UPA6 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPA6PB GPBA6 GNA6 XPA6_M VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPA6NA GPBA6 UPA6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XPA6NB GPBA6 GNA6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XPA6IP GPA6 GPBA6 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-XPA6IN GPA6 GPBA6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPA6IN GPA6 GPBA6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XNA6PA GNBA6 DNA6 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNA6PB GNBA6 GPA6 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNA6NA GNBA6 DNA6 XNA6_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -224,12 +241,12 @@ XBA7PA XBA7_M HOLDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBA7PB DNA7 ADD7 XBA7_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBA7NA DNA7 HOLDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
 XBA7NB DNA7 ADD7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPA7PA XPA7_M UPA7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPA7PB GPBA7 GNA7 XPA7_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPA7NA GPBA7 UPA7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPA7NB GPBA7 GNA7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPA7PA XPA7_M UPA7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPA7PB GPBA7 GNA7 XPA7_M VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPA7NA GPBA7 UPA7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XPA7NB GPBA7 GNA7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XPA7IP GPA7 GPBA7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-XPA7IN GPA7 GPBA7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPA7IN GPA7 GPBA7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XNA7PA GNBA7 DNA7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNA7PB GNBA7 GPA7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNA7NA GNBA7 DNA7 XNA7_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -248,12 +265,12 @@ XBA8PA XBA8_M HOLDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBA8PB DNA8 ADD8 XBA8_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBA8NA DNA8 HOLDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
 XBA8NB DNA8 ADD8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPA8PA XPA8_M UPA8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPA8PB GPBA8 GNA8 XPA8_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPA8NA GPBA8 UPA8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPA8NB GPBA8 GNA8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPA8PA XPA8_M UPA8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPA8PB GPBA8 GNA8 XPA8_M VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPA8NA GPBA8 UPA8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XPA8NB GPBA8 GNA8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XPA8IP GPA8 GPBA8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-XPA8IN GPA8 GPBA8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPA8IN GPA8 GPBA8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XNA8PA GNBA8 DNA8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNA8PB GNBA8 GPA8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNA8NA GNBA8 DNA8 XNA8_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -272,12 +289,12 @@ XBA9PA XBA9_M HOLDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBA9PB DNA9 ADD9 XBA9_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBA9NA DNA9 HOLDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
 XBA9NB DNA9 ADD9 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPA9PA XPA9_M UPA9 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPA9PB GPBA9 GNA9 XPA9_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPA9NA GPBA9 UPA9 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPA9NB GPBA9 GNA9 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPA9PA XPA9_M UPA9 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPA9PB GPBA9 GNA9 XPA9_M VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPA9NA GPBA9 UPA9 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XPA9NB GPBA9 GNA9 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XPA9IP GPA9 GPBA9 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-XPA9IN GPA9 GPBA9 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPA9IN GPA9 GPBA9 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XNA9PA GNBA9 DNA9 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNA9PB GNBA9 GPA9 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNA9NA GNBA9 DNA9 XNA9_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -296,12 +313,12 @@ XBA10PA XBA10_M HOLDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBA10PB DNA10 ADD10 XBA10_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBA10NA DNA10 HOLDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
 XBA10NB DNA10 ADD10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPA10PA XPA10_M UPA10 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPA10PB GPBA10 GNA10 XPA10_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPA10NA GPBA10 UPA10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPA10NB GPBA10 GNA10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPA10PA XPA10_M UPA10 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPA10PB GPBA10 GNA10 XPA10_M VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPA10NA GPBA10 UPA10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XPA10NB GPBA10 GNA10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XPA10IP GPA10 GPBA10 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-XPA10IN GPA10 GPBA10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPA10IN GPA10 GPBA10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XNA10PA GNBA10 DNA10 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNA10PB GNBA10 GPA10 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNA10NA GNBA10 DNA10 XNA10_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -320,12 +337,12 @@ XBA11PA XBA11_M HOLDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBA11PB DNA11 ADD11 XBA11_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBA11NA DNA11 HOLDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
 XBA11NB DNA11 ADD11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPA11PA XPA11_M UPA11 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPA11PB GPBA11 GNA11 XPA11_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPA11NA GPBA11 UPA11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPA11NB GPBA11 GNA11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPA11PA XPA11_M UPA11 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPA11PB GPBA11 GNA11 XPA11_M VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPA11NA GPBA11 UPA11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XPA11NB GPBA11 GNA11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XPA11IP GPA11 GPBA11 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-XPA11IN GPA11 GPBA11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPA11IN GPA11 GPBA11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XNA11PA GNBA11 DNA11 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNA11PB GNBA11 GPA11 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNA11NA GNBA11 DNA11 XNA11_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -359,12 +376,12 @@ XBS2PA XBS2_M HOLDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBS2PB DNS2 SUB2 XBS2_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBS2NA DNS2 HOLDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
 XBS2NB DNS2 SUB2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPS2PA XPS2_M UPS2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPS2PB GPBS2 GNS2 XPS2_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPS2NA GPBS2 UPS2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPS2NB GPBS2 GNS2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPS2PA XPS2_M UPS2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPS2PB GPBS2 GNS2 XPS2_M VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPS2NA GPBS2 UPS2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XPS2NB GPBS2 GNS2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XPS2IP GPS2 GPBS2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.84 l=0.35
-XPS2IN GPS2 GPBS2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.42 l=0.35
+XPS2IN GPS2 GPBS2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.84 l=0.35
 XNS2PA GNBS2 DNS2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNS2PB GNBS2 GPS2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNS2NA GNBS2 DNS2 XNS2_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -402,12 +419,12 @@ XBS3PA XBS3_M HOLDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBS3PB DNS3 SUB3 XBS3_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBS3NA DNS3 HOLDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
 XBS3NB DNS3 SUB3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPS3PA XPS3_M UPS3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPS3PB GPBS3 GNS3 XPS3_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPS3NA GPBS3 UPS3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPS3NB GPBS3 GNS3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPS3PA XPS3_M UPS3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPS3PB GPBS3 GNS3 XPS3_M VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPS3NA GPBS3 UPS3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XPS3NB GPBS3 GNS3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XPS3IP GPS3 GPBS3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.44 l=0.35
-XPS3IN GPS3 GPBS3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.72 l=0.35
+XPS3IN GPS3 GPBS3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.44 l=0.35
 XNS3PA GNBS3 DNS3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNS3PB GNBS3 GPS3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNS3NA GNBS3 DNS3 XNS3_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -434,12 +451,12 @@ XBS4PA XBS4_M HOLDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBS4PB DNS4 SUB4 XBS4_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBS4NA DNS4 HOLDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
 XBS4NB DNS4 SUB4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPS4PA XPS4_M UPS4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPS4PB GPBS4 GNS4 XPS4_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPS4NA GPBS4 UPS4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPS4NB GPBS4 GNS4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPS4PA XPS4_M UPS4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPS4PB GPBS4 GNS4 XPS4_M VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPS4NA GPBS4 UPS4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XPS4NB GPBS4 GNS4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XPS4IP GPS4 GPBS4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.58 l=0.35
-XPS4IN GPS4 GPBS4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.79 l=0.35
+XPS4IN GPS4 GPBS4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.58 l=0.35
 XNS4PA GNBS4 DNS4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNS4PB GNBS4 GPS4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNS4NA GNBS4 DNS4 XNS4_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -463,12 +480,12 @@ XBS5PA XBS5_M HOLDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBS5PB DNS5 SUB5 XBS5_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBS5NA DNS5 HOLDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
 XBS5NB DNS5 SUB5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPS5PA XPS5_M UPS5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPS5PB GPBS5 GNS5 XPS5_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPS5NA GPBS5 UPS5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPS5NB GPBS5 GNS5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPS5PA XPS5_M UPS5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPS5PB GPBS5 GNS5 XPS5_M VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPS5NA GPBS5 UPS5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XPS5NB GPBS5 GNS5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XPS5IP GPS5 GPBS5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.14 l=0.35
-XPS5IN GPS5 GPBS5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.57 l=0.35
+XPS5IN GPS5 GPBS5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.14 l=0.35
 XNS5PA GNBS5 DNS5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNS5PB GNBS5 GPS5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNS5NA GNBS5 DNS5 XNS5_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -490,12 +507,12 @@ XBS6PA XBS6_M HOLDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBS6PB DNS6 SUB6 XBS6_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBS6NA DNS6 HOLDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
 XBS6NB DNS6 SUB6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPS6PA XPS6_M UPS6 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPS6PB GPBS6 GNS6 XPS6_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPS6NA GPBS6 UPS6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPS6NB GPBS6 GNS6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPS6PA XPS6_M UPS6 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPS6PB GPBS6 GNS6 XPS6_M VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPS6NA GPBS6 UPS6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XPS6NB GPBS6 GNS6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XPS6IP GPS6 GPBS6 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-XPS6IN GPS6 GPBS6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPS6IN GPS6 GPBS6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XNS6PA GNBS6 DNS6 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNS6PB GNBS6 GPS6 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNS6NA GNBS6 DNS6 XNS6_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -515,12 +532,12 @@ XBS7PA XBS7_M HOLDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBS7PB DNS7 SUB7 XBS7_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBS7NA DNS7 HOLDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
 XBS7NB DNS7 SUB7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPS7PA XPS7_M UPS7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPS7PB GPBS7 GNS7 XPS7_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPS7NA GPBS7 UPS7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPS7NB GPBS7 GNS7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPS7PA XPS7_M UPS7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPS7PB GPBS7 GNS7 XPS7_M VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPS7NA GPBS7 UPS7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XPS7NB GPBS7 GNS7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XPS7IP GPS7 GPBS7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-XPS7IN GPS7 GPBS7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPS7IN GPS7 GPBS7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XNS7PA GNBS7 DNS7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNS7PB GNBS7 GPS7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNS7NA GNBS7 DNS7 XNS7_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -539,12 +556,12 @@ XBS8PA XBS8_M HOLDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBS8PB DNS8 SUB8 XBS8_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBS8NA DNS8 HOLDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
 XBS8NB DNS8 SUB8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPS8PA XPS8_M UPS8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPS8PB GPBS8 GNS8 XPS8_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPS8NA GPBS8 UPS8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPS8NB GPBS8 GNS8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPS8PA XPS8_M UPS8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPS8PB GPBS8 GNS8 XPS8_M VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPS8NA GPBS8 UPS8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XPS8NB GPBS8 GNS8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XPS8IP GPS8 GPBS8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-XPS8IN GPS8 GPBS8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPS8IN GPS8 GPBS8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XNS8PA GNBS8 DNS8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNS8PB GNBS8 GPS8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNS8NA GNBS8 DNS8 XNS8_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -563,12 +580,12 @@ XBS9PA XBS9_M HOLDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBS9PB DNS9 SUB9 XBS9_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBS9NA DNS9 HOLDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
 XBS9NB DNS9 SUB9 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPS9PA XPS9_M UPS9 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPS9PB GPBS9 GNS9 XPS9_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPS9NA GPBS9 UPS9 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPS9NB GPBS9 GNS9 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPS9PA XPS9_M UPS9 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPS9PB GPBS9 GNS9 XPS9_M VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPS9NA GPBS9 UPS9 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XPS9NB GPBS9 GNS9 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XPS9IP GPS9 GPBS9 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-XPS9IN GPS9 GPBS9 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPS9IN GPS9 GPBS9 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XNS9PA GNBS9 DNS9 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNS9PB GNBS9 GPS9 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNS9NA GNBS9 DNS9 XNS9_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -587,12 +604,12 @@ XBS10PA XBS10_M HOLDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBS10PB DNS10 SUB10 XBS10_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBS10NA DNS10 HOLDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
 XBS10NB DNS10 SUB10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPS10PA XPS10_M UPS10 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPS10PB GPBS10 GNS10 XPS10_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPS10NA GPBS10 UPS10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPS10NB GPBS10 GNS10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPS10PA XPS10_M UPS10 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPS10PB GPBS10 GNS10 XPS10_M VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPS10NA GPBS10 UPS10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XPS10NB GPBS10 GNS10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XPS10IP GPS10 GPBS10 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-XPS10IN GPS10 GPBS10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPS10IN GPS10 GPBS10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XNS10PA GNBS10 DNS10 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNS10PB GNBS10 GPS10 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNS10NA GNBS10 DNS10 XNS10_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -611,12 +628,12 @@ XBS11PA XBS11_M HOLDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBS11PB DNS11 SUB11 XBS11_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBS11NA DNS11 HOLDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
 XBS11NB DNS11 SUB11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPS11PA XPS11_M UPS11 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPS11PB GPBS11 GNS11 XPS11_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPS11NA GPBS11 UPS11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPS11NB GPBS11 GNS11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPS11PA XPS11_M UPS11 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPS11PB GPBS11 GNS11 XPS11_M VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPS11NA GPBS11 UPS11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XPS11NB GPBS11 GNS11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XPS11IP GPS11 GPBS11 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-XPS11IN GPS11 GPBS11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPS11IN GPS11 GPBS11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XNS11PA GNBS11 DNS11 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNS11PB GNBS11 GPS11 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNS11NA GNBS11 DNS11 XNS11_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -635,12 +652,12 @@ XBAUPA XBAU_M HOLDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBAUPB DNAU VSS XBAU_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBAUNA DNAU HOLDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
 XBAUNB DNAU VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPAUPA XPAU_M UPAU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPAUPB GPBAU GNAU XPAU_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPAUNA GPBAU UPAU VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPAUNB GPBAU GNAU VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPAUPA XPAU_M UPAU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPAUPB GPBAU GNAU XPAU_M VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPAUNA GPBAU UPAU VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XPAUNB GPBAU GNAU VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XPAUIP GPAU GPBAU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-XPAUIN GPAU GPBAU VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPAUIN GPAU GPBAU VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XNAUPA GNBAU DNAU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNAUPB GNBAU GPAU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNAUNA GNBAU DNAU XNAU_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -659,12 +676,12 @@ XBSUPA XBSU_M HOLDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBSUPB DNSU VDD XBSU_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XBSUNA DNSU HOLDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
 XBSUNB DNSU VDD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPSUPA XPSU_M UPSU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPSUPB GPBSU GNSU XPSU_M VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XPSUNA GPBSU UPSU VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XPSUNB GPBSU GNSU VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPSUPA XPSU_M UPSU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPSUPB GPBSU GNSU XPSU_M VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XPSUNA GPBSU UPSU VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XPSUNB GPBSU GNSU VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XPSUIP GPSU GPBSU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-XPSUIN GPSU GPBSU VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XPSUIN GPSU GPBSU VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XNSUPA GNBSU DNSU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNSUPB GNBSU GPSU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNSUNA GNBSU DNSU XNSU_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35

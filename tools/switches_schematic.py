@@ -26,6 +26,8 @@ LOGIC_N = 0.5
 LOGIC_P = 1.0
 DELAY_STAGES = 4  # inverters between TRACK and the delayed copy that opens the patterns
 DELAY_L = 0.35
+HOLDB_DRIVE = 4  # a weaker HOLDB driver waits for HOLD's extra stage
+RELEASE_STAGES = 4  # inverters from HOLDB to the gate that raises TRACKD
 
 # BOOTSTRAP
 # Boost capacitor: pfet_01v8_lvt in inversion, gate on X, source, drain and well on the top plate CT
@@ -33,21 +35,30 @@ BOOST_FINGER = (10.0, 6.0)  # W, L
 BOOST_FINGERS = 40
 BOOTSTRAP = {
     # name: (kind, drain, gate, source, body, width per finger, fingers)
-    "XN1": ("n", "X", "ENB", "VSS", "VSS", 5.0, 2),
+    "XIP": ("p", "ENB", "EN", "VDD", "VDD", 2.0, 2),
+    "XIN": ("n", "ENB", "EN", "VSS", "VSS", 1.0, 2),
+    # X is released a little after the gate line starts to rise, so that the boost capacitor's
+    # bottom plate does not float below VSS before XN4 ties it to IN
+    "XDP": ("p", "ENBB", "ENB", "VDD", "VDD", 1.0, 1),
+    "XDN": ("n", "ENBB", "ENB", "VSS", "VSS", 0.5, 1),
+    "XEP": ("p", "ENBD", "ENBB", "VDD", "VDD", 2.0, 1),
+    "XEN": ("n", "ENBD", "ENBB", "VSS", "VSS", 1.0, 1),
+    "XN1": ("n", "X", "ENBD", "VSS", "VSS", 5.0, 2),
     "XP2": ("p", "CT", "BOOT", "VDD", "CT", 5.0, 2),
-    "XP3": ("p", "BOOT", "P", "CT", "CT", 5.0, 4),
+    # a weak XP3 lets the gate line rise over a few ns, so that the bottom plates move slowly
+    # enough at the start of tracking for the top-plate switch to hold the top plate
+    "XP3": ("p", "BOOT", "P", "CT", "CT", 5.0, 1),
     "XN4": ("n", "X", "BOOT", "IN", "VSS", 5.0, 2),
     "XN5": ("n", "P", "BOOT", "X", "VSS", 1.0, 1),
     "XN6": ("n", "P", "EN", "X", "VSS", 1.0, 1),
     "XP7": ("p", "P", "EN", "VDD", "VDD", 1.0, 1),
     "XN9": ("n", "BOOT", "VDD", "M", "VSS", 5.0, 4),
     "XN8": ("n", "M", "ENB", "VSS", "VSS", 5.0, 4),
-    "XIP": ("p", "ENB", "EN", "VDD", "VDD", 2.0, 1),
-    "XIN": ("n", "ENB", "EN", "VSS", "VSS", 1.0, 1),
 }
+CLOCK = ("XIP", "XIN", "XDP", "XDN", "XEP", "XEN")
 
 # TOP-PLATE SWITCH
-TOP_SWITCH = (5.0, 8)  # width per finger, fingers
+TOP_SWITCH = (5.0, 24)  # width per finger, fingers
 
 
 def snap(value: float) -> float:
@@ -107,12 +118,12 @@ def nand2(name: str, out: str, a: str, b: str) -> list[str]:
     ]
 
 
-def nor2(name: str, out: str, a: str, b: str) -> list[str]:
+def nor2(name: str, out: str, a: str, b: str, strength: int = 1) -> list[str]:
     return [
-        device(f"{name}PA", "p", f"{name}_M", a, "VDD", "VDD", 2 * LOGIC_P),
-        device(f"{name}PB", "p", out, b, f"{name}_M", "VDD", 2 * LOGIC_P),
-        device(f"{name}NA", "n", out, a, "VSS", "VSS", LOGIC_N),
-        device(f"{name}NB", "n", out, b, "VSS", "VSS", LOGIC_N),
+        device(f"{name}PA", "p", f"{name}_M", a, "VDD", "VDD", 2 * strength * LOGIC_P),
+        device(f"{name}PB", "p", out, b, f"{name}_M", "VDD", 2 * strength * LOGIC_P),
+        device(f"{name}NA", "n", out, a, "VSS", "VSS", strength * LOGIC_N),
+        device(f"{name}NB", "n", out, b, "VSS", "VSS", strength * LOGIC_N),
     ]
 
 
@@ -123,7 +134,7 @@ def bootstrap() -> str:
         ".subckt bootstrap IN EN BOOT VDD VSS",
         "* CLOCK",
     ]
-    for name in ("XIP", "XIN"):
+    for name in CLOCK:
         kind, d, g, s, b, w, n = BOOTSTRAP[name]
         lines += devices(name, kind, d, g, s, b, w, n)
     lines.append("* BOOST CAPACITOR")
@@ -131,7 +142,7 @@ def bootstrap() -> str:
     lines += devices("XC", "p", "CT", "X", "CT", "CT", w, BOOST_FINGERS, l)
     lines.append("* CHARGE, BOOST AND DISCHARGE")
     for name, (kind, d, g, s, b, w, n) in BOOTSTRAP.items():
-        if name not in ("XIP", "XIN"):
+        if name not in CLOCK:
             lines += devices(name, kind, d, g, s, b, w, n)
     lines += [".ends", ""]
     return "\n".join(lines)
@@ -161,7 +172,7 @@ def switches() -> str:
         sizes = group_sizes(units)
         row = "  ".join(f"{w:g}x{n}".ljust(8) for w, n in sizes.values())
         lines.append(f"* {name:5s}  {units:5d}  {row}")
-    lines.append(f".subckt sar10_switches {' '.join(names)} {' '.join(controls)} TRACK VIN BOOT VREF VDD VSS")
+    lines.append(f".subckt sar10_switches {' '.join(names)} {' '.join(controls)} TRACK TRACKD VIN BOOT VREF VDD VSS")
 
     lines.append("* HOLD: high once TRACK has been low for the delay of the chain")
     previous = "TRACK"
@@ -169,9 +180,21 @@ def switches() -> str:
         out = "TD" if stage == DELAY_STAGES else f"TD{stage}"
         lines += inverter(f"XD{stage}", out, previous, l=DELAY_L)
         previous = out
-    lines += nor2("XH", "HOLD0", "TRACK", "TD")
-    lines += inverter("XHB", "HOLDB", "HOLD0", 2 * LOGIC_P, 2 * LOGIC_N)
-    lines += inverter("XHC", "HOLD", "HOLDB", 2 * LOGIC_P, 2 * LOGIC_N)
+    lines += nor2("XH", "HOLD0", "TRACK", "TD", 2)
+    # HOLDB is one strong stage after HOLD0 and HOLD two, the first of them small, so that the two
+    # reach the 24 groups close together and the first pattern's VREF and VSS devices close together
+    lines += inverter("XHB", "HOLDB", "HOLD0", HOLDB_DRIVE * LOGIC_P, HOLDB_DRIVE * LOGIC_N)
+    lines += inverter("XHA", "HOLDX", "HOLD0", 3 * LOGIC_P, 3 * LOGIC_N)
+    lines += inverter("XHC", "HOLD", "HOLDX", 8 * LOGIC_P, 8 * LOGIC_N)
+
+    lines.append("* TRACKD: TRACK for the input bootstrap, raised only once every pattern device has let go")
+    previous = "HOLDB"
+    for stage in range(1, RELEASE_STAGES + 1):
+        out = "HOLDBD" if stage == RELEASE_STAGES else f"HOLDB{stage}"
+        lines += inverter(f"XQ{stage}", out, previous)
+        previous = out
+    lines += nand2("XT", "TRACKDB", "TRACK", "HOLDBD")
+    lines += inverter("XTD", "TRACKD", "TRACKDB", 2 * LOGIC_P, 2 * LOGIC_N)
 
     for name, units in groups():
         sizes = group_sizes(units)
@@ -183,11 +206,11 @@ def switches() -> str:
         # pfet on only with the nfet's gate low, nfet on only with the pfet's gate high
         lines += nand2(f"XA{name}", f"UP{name}", "HOLD", control)
         lines += nor2(f"XB{name}", f"DN{name}", "HOLDB", control)
-        lines += nor2(f"XP{name}", f"GPB{name}", f"UP{name}", f"GN{name}")
+        lines += nor2(f"XP{name}", f"GPB{name}", f"UP{name}", f"GN{name}", 2)
         wp, np_ = sizes["drive_p"]
         wn, nn = sizes["drive_n"]
         lines += devices(f"XP{name}IP", "p", f"GP{name}", f"GPB{name}", "VDD", "VDD", wp, np_)
-        lines += devices(f"XP{name}IN", "n", f"GP{name}", f"GPB{name}", "VSS", "VSS", max(LOGIC_N, snap(wp / 2)), np_)
+        lines += devices(f"XP{name}IN", "n", f"GP{name}", f"GPB{name}", "VSS", "VSS", wp, np_)
         lines += nand2(f"XN{name}", f"GNB{name}", f"DN{name}", f"GP{name}")
         lines += devices(f"XN{name}IP", "p", f"GN{name}", f"GNB{name}", "VDD", "VDD", max(LOGIC_P, snap(2 * wn)), nn)
         lines += devices(f"XN{name}IN", "n", f"GN{name}", f"GNB{name}", "VSS", "VSS", wn, nn)
