@@ -2,8 +2,8 @@ VENV := .venv
 PYTHON := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 export PYTHONPATH := $(CURDIR)
 
-CELLS := cdac_example sar10_dac nfet_finger pfet_finger abba_pair nmos_mirror sar_comparator
-RINGED := nfet_finger pfet_finger abba_pair nmos_mirror sar_comparator
+CELLS := cdac_example sar10_dac nfet_finger pfet_finger abba_pair nmos_mirror sar_comparator bootstrap top_switch sar10_switches
+RINGED := nfet_finger pfet_finger abba_pair nmos_mirror sar_comparator top_switch sar10_switches
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find alrun -name '*.py')
 

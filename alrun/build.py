@@ -7,9 +7,15 @@ import sys
 import klayout.db as kdb
 
 from alrun import tech
-from alrun.cells import comparator, dac, testcells
+from alrun.cells import bootstrap, comparator, dac, switches, testcells
 
-GENERATORS = {**dac.GENERATORS, **testcells.GENERATORS, **comparator.GENERATORS}
+GENERATORS = {
+    **dac.GENERATORS,
+    **testcells.GENERATORS,
+    **comparator.GENERATORS,
+    **bootstrap.GENERATORS,
+    **switches.GENERATORS,
+}
 
 
 def build(name: str, outdir: pathlib.Path) -> pathlib.Path:

@@ -11,46 +11,46 @@ XDN ENBB ENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
 XEP ENBD ENBB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XEN ENBD ENBB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 * BOOST CAPACITOR
-XC_1 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_2 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_3 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_4 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_5 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_6 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_7 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_8 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_9 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_10 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_11 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_12 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_13 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_14 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_15 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_16 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_17 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_18 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_19 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_20 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_21 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_22 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_23 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_24 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_25 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_26 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_27 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_28 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_29 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_30 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_31 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_32 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_33 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_34 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_35 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_36 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_37 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_38 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_39 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
-XC_40 CT X CT CT sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_1 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_2 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_3 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_4 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_5 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_6 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_7 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_8 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_9 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_10 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_11 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_12 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_13 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_14 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_15 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_16 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_17 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_18 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_19 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_20 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_21 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_22 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_23 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_24 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_25 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_26 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_27 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_28 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_29 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_30 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_31 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_32 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_33 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_34 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_35 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_36 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_37 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_38 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_39 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_40 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
 * CHARGE, BOOST AND DISCHARGE
 XN1_1 X ENBD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35
 XN1_2 X ENBD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35

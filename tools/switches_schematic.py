@@ -30,7 +30,8 @@ HOLDB_DRIVE = 4  # a weaker HOLDB driver waits for HOLD's extra stage
 RELEASE_STAGES = 4  # inverters from HOLDB to the gate that raises TRACKD
 
 # BOOTSTRAP
-# Boost capacitor: pfet_01v8_lvt in inversion, gate on X, source, drain and well on the top plate CT
+# Boost capacitor: pfet_01v8_lvt in accumulation, gate on the top plate CT, source, drain and well
+# on X. The well's junction then loads X, which IN drives while boosting, and not the boosted CT.
 BOOST_FINGER = (10.0, 6.0)  # W, L
 BOOST_FINGERS = 40
 BOOTSTRAP = {
@@ -139,7 +140,7 @@ def bootstrap() -> str:
         lines += devices(name, kind, d, g, s, b, w, n)
     lines.append("* BOOST CAPACITOR")
     w, l = BOOST_FINGER
-    lines += devices("XC", "p", "CT", "X", "CT", "CT", w, BOOST_FINGERS, l)
+    lines += devices("XC", "p", "X", "CT", "X", "X", w, BOOST_FINGERS, l)
     lines.append("* CHARGE, BOOST AND DISCHARGE")
     for name, (kind, d, g, s, b, w, n) in BOOTSTRAP.items():
         if name not in CLOCK:

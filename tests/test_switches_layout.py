@@ -1,0 +1,158 @@
+import importlib.util
+import pathlib
+import re
+from collections import Counter
+
+import klayout.db as kdb
+import pytest
+
+from alrun.cells import switches
+from alrun.cells.switches import ROW, SIZES, check_sizes, control, sar10_switches, units
+from alrun.spice import joined_lines, subckt_ports
+from tests.test_mos import fresh_layout, region
+from tests.test_sar_comparator_layout import port_texts
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SCHEMATIC = ROOT / "cells" / "sar10_switches.spice"
+DAC_WIDTH = 168.6  # sar10_dac
+
+
+@pytest.fixture(scope="module")
+def built():
+    layout = fresh_layout()
+    return layout, sar10_switches(layout)
+
+
+@pytest.fixture(scope="module")
+def tool():
+    spec = importlib.util.spec_from_file_location("switches_schematic", ROOT / "tools" / "switches_schematic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def schematic_devices():
+    """(kind, w, l) and finger count of every device of the schematic, by name without the finger suffix."""
+    devices = {}
+    for _, line in joined_lines(SCHEMATIC.read_text()):
+        fields = line.split()
+        if not fields or not fields[0].startswith("X"):
+            continue
+        values = dict(field.split("=") for field in fields if "=" in field)
+        kind = "pfet" if "pfet" in fields[5] else "nfet"
+        name = re.sub(r"_\d+$", "", fields[0])
+        devices.setdefault(name, []).append((kind, float(values["w"]), float(values["l"])))
+    return devices
+
+
+def table_devices():
+    """The same, from the generator's tables."""
+    nand_p, nand_n = switches.NAND
+    nor_p, nor_n = switches.NOR
+    delay_p, delay_n = switches.DELAY
+    buffer_p, buffer_n = switches.BUFFER
+    table = check_sizes(SIZES)
+    devices = {}
+    for stage in range(1, 5):
+        devices[f"XD{stage}P"] = ("pfet", delay_p, switches.DELAY_L, 1)
+        devices[f"XD{stage}N"] = ("nfet", delay_n, switches.DELAY_L, 1)
+    devices.update({"XHPA": ("pfet", nor_p, 0.35, 1), "XHPB": ("pfet", nor_p, 0.35, 1), "XHNA": ("nfet", nor_n, 0.35, 1), "XHNB": ("nfet", nor_n, 0.35, 1)})
+    for name in ("XHB", "XHC"):
+        devices[f"{name}P"] = ("pfet", buffer_p, 0.35, 1)
+        devices[f"{name}N"] = ("nfet", buffer_n, 0.35, 1)
+    for group in ROW:
+        size = table[units(group)]
+        for name, kind, entry in (("XI", "nfet", size.input), ("XR", "pfet", size.vref), ("XZ", "nfet", size.vss)):
+            devices[f"{name}{group}"] = (kind, entry.w, 0.35, entry.fingers)
+        for name, kind, entry in (("XP{}IP", "pfet", size.gp_p), ("XP{}IN", "nfet", size.gp_n), ("XN{}IP", "pfet", size.gn_p), ("XN{}IN", "nfet", size.gn_n)):
+            devices[name.format(group)] = (kind, entry.w, 0.35, entry.fingers)
+        for gate, (p, n) in (("XA", (nand_p, nand_n)), ("XN", (nand_p, nand_n)), ("XB", (nor_p, nor_n)), ("XP", (nor_p, nor_n))):
+            for half in "AB":
+                devices[f"{gate}{group}P{half}"] = ("pfet", p, 0.35, 1)
+                devices[f"{gate}{group}N{half}"] = ("nfet", n, 0.35, 1)
+    return devices
+
+
+def test_row_is_built_narrower_than_the_array(built):
+    layout, cell = built
+    box = cell.dbbox()
+    assert box.width() < DAC_WIDTH
+    assert len(region(layout, cell, "poly") & region(layout, cell, "diff")) > 0
+
+
+def test_every_port_is_labelled_once_on_metal(built):
+    layout, cell = built
+    texts = port_texts(layout, cell)
+    assert Counter(name for name, _, _ in texts) == Counter(subckt_ports(SCHEMATIC, "sar10_switches"))
+    for name, metal, point in texts:
+        under = region(layout, cell, metal) & kdb.Region(kdb.Box(point, point).enlarged(1, 1))
+        assert not under.is_empty(), f"{name} is not on {metal}"
+
+
+def test_size_table_follows_the_schematic_tool(tool):
+    table = check_sizes(SIZES)
+    for group, count in tool.groups():
+        size = table[count]
+        sizes = tool.group_sizes(count)
+        assert (size.input, size.vref, size.vss, size.gp_p, size.gn_n) == tuple(sizes.values()), group
+    assert switches.NAND == (tool.LOGIC_P, 2 * tool.LOGIC_N)
+    assert switches.NOR == (2 * tool.LOGIC_P, tool.LOGIC_N)
+    assert switches.DELAY == (tool.LOGIC_P, tool.LOGIC_N)
+    assert switches.BUFFER == (2 * tool.LOGIC_P, 2 * tool.LOGIC_N)
+    assert (switches.L, switches.DELAY_L) == (tool.L, tool.DELAY_L)
+
+
+def test_schematic_has_the_sizes_of_the_tables():
+    found = schematic_devices()
+    expected = table_devices()
+    assert set(found) == set(expected)
+    for name, (kind, w, l, fingers) in expected.items():
+        assert found[name] == [(kind, w, l)] * fingers, name
+
+
+def test_gates_match_the_schematic(built):
+    layout, cell = built
+    expected = Counter()
+    for fingers in schematic_devices().values():
+        expected.update(fingers)
+    nwell = region(layout, cell, "nwell")
+    found = Counter()
+    for polygon in (region(layout, cell, "poly") & region(layout, cell, "diff")).merged().each():
+        kind = "nfet" if (kdb.Region(polygon) & nwell).is_empty() else "pfet"
+        box = polygon.bbox().to_dtype(layout.dbu)
+        found[(kind, round(box.height(), 3), round(box.width(), 3))] += 1
+    assert found == expected
+
+
+def test_cells_follow_the_floorplan(built):
+    layout, cell = built
+    where = {name: point.to_dtype(layout.dbu) for name, _, point in port_texts(layout, cell)}
+    box = cell.dbbox()
+    tops = [where[group] for group in ROW]
+    assert [p.x for p in tops] == sorted(p.x for p in tops)
+    assert all(abs(p.y - 0) < 0.5 for p in tops)
+    assert where["TRACK"].x < tops[0].x
+    # each control pin on the lower edge, between its neighbours' bottom-plate pins
+    edges = [where["TRACK"].x] + [p.x for p in tops] + [box.right]
+    for index, group in enumerate(ROW):
+        net = control(group)
+        if net not in switches.SUPPLIES:
+            assert edges[index] < where[net].x < edges[index + 2], group
+            assert where[net].y < box.bottom + 0.5
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        ({172: None}, r"missing unit counts \[172\]"),
+        ({1: ((0.42, 1),) * 6}, "6 entries"),
+        ({1: ((0.42, 0),) + ((0.42, 1),) * 6}, "input: 0 fingers"),
+        ({1: ((0.42, 1), (0.42, 1), (0.4, 1)) + ((1.0, 1),) * 4}, "u1_xz: W = 0.4 um is under"),
+        ({142: ((4.971, 10),) + SIZES[142][1:]}, "u142_xi_a: W = 4.971 um is off"),
+    ],
+)
+def test_undrawable_tables_are_refused(change, message):
+    table = {count: entry for count, entry in {**SIZES, **change}.items() if entry is not None}
+    with pytest.raises(ValueError, match=message):
+        sar10_switches(fresh_layout(), table)
+
