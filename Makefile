@@ -37,8 +37,10 @@ check-centroid: gds
 	$(PYTHON) -m alrun.checks.centroid build/gds/sar10_dac.gds sar10_dac --bits 10 --jumps $(SAR10_JUMPS)
 	$(PYTHON) -m alrun.checks.centroid build/gds/cdac_example.gds cdac_example --bits 4 --jumps $(EXAMPLE_JUMPS) --off-centre AU,SU
 
+# the boost capacitor's well is on X and the well of XP2 and XP3 on CT, both off VDD
 check-guard: gds
 	set -e; for cell in $(RINGED); do $(PYTHON) -m alrun.checks.guard build/gds/$$cell.gds $$cell; done
+	$(PYTHON) -m alrun.checks.guard build/gds/bootstrap.gds bootstrap --wells CT,X
 
 check-shield: gds
 	$(PYTHON) -m alrun.checks.shield build/gds/sar10_dac.gds sar10_dac

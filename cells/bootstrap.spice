@@ -6,10 +6,10 @@ XIP_1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XIP_2 ENB EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XIN_1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XIN_2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
-XDP ENBB ENB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-XDN ENBB ENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-XEP ENBD ENBB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-XEN ENBD ENBB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XDP ENBB ENB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XDN ENBB ENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1
+XEP ENBD ENBB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XEN ENBD ENBB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 * BOOST CAPACITOR
 XC_1 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
 XC_2 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6

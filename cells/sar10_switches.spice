@@ -1,23 +1,23 @@
 * sar10_switches: three-way bottom-plate switch of every group, break-before-make drivers
 * Written by tools/switches_schematic.py from the jump vector, not from the layout.
 * group  units  input     vref      vss       drive_p   drive_n   (finger width x count)
-* A2       142  4.97x10   4.735x6   3.55x2    2.84x1    0.71x1  
-* A3       172  4.63x13   4.915x7   4.3x2     3.44x1    0.86x1  
-* A4        79  4.61x6    3.95x4    3.95x1    1.58x1    0.5x1   
-* A5        57  4.99x4    3.8x3     2.85x1    1.14x1    0.5x1   
-* A6        30  3.5x3     3x2       1.5x1     1x1       0.5x1   
-* A7        16  2.8x2     3.2x1     0.8x1     1x1       0.5x1   
-* A8         8  2.8x1     1.6x1     0.42x1    1x1       0.5x1   
+* A2       142  4.97x10   4.735x6   4.735x3   2.84x1    1.42x1  
+* A3       172  4.63x13   4.915x7   4.3x4     3.44x1    1.72x1  
+* A4        79  4.61x6    3.95x4    3.95x2    1.58x1    0.79x1  
+* A5        57  4.99x4    3.8x3     2.85x2    1.14x1    0.57x1  
+* A6        30  3.5x3     3x2       3x1       1x1       0.5x1   
+* A7        16  2.8x2     3.2x1     1.6x1     1x1       0.5x1   
+* A8         8  2.8x1     1.6x1     0.8x1     1x1       0.5x1   
 * A9         4  1.4x1     0.8x1     0.42x1    1x1       0.5x1   
 * A10        2  0.7x1     0.42x1    0.42x1    1x1       0.5x1   
 * A11        1  0.42x1    0.42x1    0.42x1    1x1       0.5x1   
-* S2       142  4.97x10   4.735x6   3.55x2    2.84x1    0.71x1  
-* S3       172  4.63x13   4.915x7   4.3x2     3.44x1    0.86x1  
-* S4        79  4.61x6    3.95x4    3.95x1    1.58x1    0.5x1   
-* S5        57  4.99x4    3.8x3     2.85x1    1.14x1    0.5x1   
-* S6        30  3.5x3     3x2       1.5x1     1x1       0.5x1   
-* S7        16  2.8x2     3.2x1     0.8x1     1x1       0.5x1   
-* S8         8  2.8x1     1.6x1     0.42x1    1x1       0.5x1   
+* S2       142  4.97x10   4.735x6   4.735x3   2.84x1    1.42x1  
+* S3       172  4.63x13   4.915x7   4.3x4     3.44x1    1.72x1  
+* S4        79  4.61x6    3.95x4    3.95x2    1.58x1    0.79x1  
+* S5        57  4.99x4    3.8x3     2.85x2    1.14x1    0.57x1  
+* S6        30  3.5x3     3x2       3x1       1x1       0.5x1   
+* S7        16  2.8x2     3.2x1     1.6x1     1x1       0.5x1   
+* S8         8  2.8x1     1.6x1     0.8x1     1x1       0.5x1   
 * S9         4  1.4x1     0.8x1     0.42x1    1x1       0.5x1   
 * S10        2  0.7x1     0.42x1    0.42x1    1x1       0.5x1   
 * S11        1  0.42x1    0.42x1    0.42x1    1x1       0.5x1   
@@ -75,8 +75,9 @@ XRA2_3 A2 GPA2 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=4.735 l=0.35
 XRA2_4 A2 GPA2 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=4.735 l=0.35
 XRA2_5 A2 GPA2 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=4.735 l=0.35
 XRA2_6 A2 GPA2 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=4.735 l=0.35
-XZA2_1 A2 GNA2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.55 l=0.35
-XZA2_2 A2 GNA2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.55 l=0.35
+XZA2_1 A2 GNA2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.735 l=0.35
+XZA2_2 A2 GNA2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.735 l=0.35
+XZA2_3 A2 GNA2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.735 l=0.35
 XAA2PA UPA2 HOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XAA2PB UPA2 ADD2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XAA2NA UPA2 HOLD XAA2_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -95,8 +96,8 @@ XNA2PA GNBA2 DNA2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNA2PB GNBA2 GPA2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNA2NA GNBA2 DNA2 XNA2_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XNA2NB XNA2_M GPA2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
-XNA2IP GNA2 GNBA2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.42 l=0.35
-XNA2IN GNA2 GNBA2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.71 l=0.35
+XNA2IP GNA2 GNBA2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.84 l=0.35
+XNA2IN GNA2 GNBA2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.42 l=0.35
 * GROUP A3
 XIA3_1 A3 BOOT VIN VSS sky130_fd_pr__nfet_01v8_lvt w=4.63 l=0.35
 XIA3_2 A3 BOOT VIN VSS sky130_fd_pr__nfet_01v8_lvt w=4.63 l=0.35
@@ -120,6 +121,8 @@ XRA3_6 A3 GPA3 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=4.915 l=0.35
 XRA3_7 A3 GPA3 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=4.915 l=0.35
 XZA3_1 A3 GNA3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.3 l=0.35
 XZA3_2 A3 GNA3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.3 l=0.35
+XZA3_3 A3 GNA3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.3 l=0.35
+XZA3_4 A3 GNA3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.3 l=0.35
 XAA3PA UPA3 HOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XAA3PB UPA3 ADD3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XAA3NA UPA3 HOLD XAA3_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -138,8 +141,8 @@ XNA3PA GNBA3 DNA3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNA3PB GNBA3 GPA3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNA3NA GNBA3 DNA3 XNA3_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XNA3NB XNA3_M GPA3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
-XNA3IP GNA3 GNBA3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.72 l=0.35
-XNA3IN GNA3 GNBA3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.86 l=0.35
+XNA3IP GNA3 GNBA3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.44 l=0.35
+XNA3IN GNA3 GNBA3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.72 l=0.35
 * GROUP A4
 XIA4_1 A4 BOOT VIN VSS sky130_fd_pr__nfet_01v8_lvt w=4.61 l=0.35
 XIA4_2 A4 BOOT VIN VSS sky130_fd_pr__nfet_01v8_lvt w=4.61 l=0.35
@@ -151,7 +154,8 @@ XRA4_1 A4 GPA4 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=3.95 l=0.35
 XRA4_2 A4 GPA4 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=3.95 l=0.35
 XRA4_3 A4 GPA4 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=3.95 l=0.35
 XRA4_4 A4 GPA4 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=3.95 l=0.35
-XZA4 A4 GNA4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.95 l=0.35
+XZA4_1 A4 GNA4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.95 l=0.35
+XZA4_2 A4 GNA4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.95 l=0.35
 XAA4PA UPA4 HOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XAA4PB UPA4 ADD4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XAA4NA UPA4 HOLD XAA4_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -170,8 +174,8 @@ XNA4PA GNBA4 DNA4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNA4PB GNBA4 GPA4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNA4NA GNBA4 DNA4 XNA4_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XNA4NB XNA4_M GPA4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
-XNA4IP GNA4 GNBA4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-XNA4IN GNA4 GNBA4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XNA4IP GNA4 GNBA4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.58 l=0.35
+XNA4IN GNA4 GNBA4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.79 l=0.35
 * GROUP A5
 XIA5_1 A5 BOOT VIN VSS sky130_fd_pr__nfet_01v8_lvt w=4.99 l=0.35
 XIA5_2 A5 BOOT VIN VSS sky130_fd_pr__nfet_01v8_lvt w=4.99 l=0.35
@@ -180,7 +184,8 @@ XIA5_4 A5 BOOT VIN VSS sky130_fd_pr__nfet_01v8_lvt w=4.99 l=0.35
 XRA5_1 A5 GPA5 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=3.8 l=0.35
 XRA5_2 A5 GPA5 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=3.8 l=0.35
 XRA5_3 A5 GPA5 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=3.8 l=0.35
-XZA5 A5 GNA5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.85 l=0.35
+XZA5_1 A5 GNA5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.85 l=0.35
+XZA5_2 A5 GNA5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.85 l=0.35
 XAA5PA UPA5 HOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XAA5PB UPA5 ADD5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XAA5NA UPA5 HOLD XAA5_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -199,15 +204,15 @@ XNA5PA GNBA5 DNA5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNA5PB GNBA5 GPA5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNA5NA GNBA5 DNA5 XNA5_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XNA5NB XNA5_M GPA5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
-XNA5IP GNA5 GNBA5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-XNA5IN GNA5 GNBA5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XNA5IP GNA5 GNBA5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.14 l=0.35
+XNA5IN GNA5 GNBA5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.57 l=0.35
 * GROUP A6
 XIA6_1 A6 BOOT VIN VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35
 XIA6_2 A6 BOOT VIN VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35
 XIA6_3 A6 BOOT VIN VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35
 XRA6_1 A6 GPA6 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35
 XRA6_2 A6 GPA6 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35
-XZA6 A6 GNA6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35
+XZA6 A6 GNA6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35
 XAA6PA UPA6 HOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XAA6PB UPA6 ADD6 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XAA6NA UPA6 HOLD XAA6_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -232,7 +237,7 @@ XNA6IN GNA6 GNBA6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
 XIA7_1 A7 BOOT VIN VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35
 XIA7_2 A7 BOOT VIN VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35
 XRA7 A7 GPA7 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35
-XZA7 A7 GNA7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.35
+XZA7 A7 GNA7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.35
 XAA7PA UPA7 HOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XAA7PB UPA7 ADD7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XAA7NA UPA7 HOLD XAA7_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -256,7 +261,7 @@ XNA7IN GNA7 GNBA7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
 * GROUP A8
 XIA8 A8 BOOT VIN VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35
 XRA8 A8 GPA8 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35
-XZA8 A8 GNA8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+XZA8 A8 GNA8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.35
 XAA8PA UPA8 HOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XAA8PB UPA8 ADD8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XAA8NA UPA8 HOLD XAA8_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -366,8 +371,9 @@ XRS2_3 S2 GPS2 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=4.735 l=0.35
 XRS2_4 S2 GPS2 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=4.735 l=0.35
 XRS2_5 S2 GPS2 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=4.735 l=0.35
 XRS2_6 S2 GPS2 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=4.735 l=0.35
-XZS2_1 S2 GNS2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.55 l=0.35
-XZS2_2 S2 GNS2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.55 l=0.35
+XZS2_1 S2 GNS2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.735 l=0.35
+XZS2_2 S2 GNS2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.735 l=0.35
+XZS2_3 S2 GNS2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.735 l=0.35
 XAS2PA UPS2 HOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XAS2PB UPS2 SUB2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XAS2NA UPS2 HOLD XAS2_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -386,8 +392,8 @@ XNS2PA GNBS2 DNS2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNS2PB GNBS2 GPS2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNS2NA GNBS2 DNS2 XNS2_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XNS2NB XNS2_M GPS2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
-XNS2IP GNS2 GNBS2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.42 l=0.35
-XNS2IN GNS2 GNBS2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.71 l=0.35
+XNS2IP GNS2 GNBS2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.84 l=0.35
+XNS2IN GNS2 GNBS2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.42 l=0.35
 * GROUP S3
 XIS3_1 S3 BOOT VIN VSS sky130_fd_pr__nfet_01v8_lvt w=4.63 l=0.35
 XIS3_2 S3 BOOT VIN VSS sky130_fd_pr__nfet_01v8_lvt w=4.63 l=0.35
@@ -411,6 +417,8 @@ XRS3_6 S3 GPS3 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=4.915 l=0.35
 XRS3_7 S3 GPS3 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=4.915 l=0.35
 XZS3_1 S3 GNS3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.3 l=0.35
 XZS3_2 S3 GNS3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.3 l=0.35
+XZS3_3 S3 GNS3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.3 l=0.35
+XZS3_4 S3 GNS3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.3 l=0.35
 XAS3PA UPS3 HOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XAS3PB UPS3 SUB3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XAS3NA UPS3 HOLD XAS3_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -429,8 +437,8 @@ XNS3PA GNBS3 DNS3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNS3PB GNBS3 GPS3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNS3NA GNBS3 DNS3 XNS3_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XNS3NB XNS3_M GPS3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
-XNS3IP GNS3 GNBS3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.72 l=0.35
-XNS3IN GNS3 GNBS3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.86 l=0.35
+XNS3IP GNS3 GNBS3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.44 l=0.35
+XNS3IN GNS3 GNBS3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.72 l=0.35
 * GROUP S4
 XIS4_1 S4 BOOT VIN VSS sky130_fd_pr__nfet_01v8_lvt w=4.61 l=0.35
 XIS4_2 S4 BOOT VIN VSS sky130_fd_pr__nfet_01v8_lvt w=4.61 l=0.35
@@ -442,7 +450,8 @@ XRS4_1 S4 GPS4 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=3.95 l=0.35
 XRS4_2 S4 GPS4 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=3.95 l=0.35
 XRS4_3 S4 GPS4 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=3.95 l=0.35
 XRS4_4 S4 GPS4 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=3.95 l=0.35
-XZS4 S4 GNS4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.95 l=0.35
+XZS4_1 S4 GNS4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.95 l=0.35
+XZS4_2 S4 GNS4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.95 l=0.35
 XAS4PA UPS4 HOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XAS4PB UPS4 SUB4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XAS4NA UPS4 HOLD XAS4_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -461,8 +470,8 @@ XNS4PA GNBS4 DNS4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNS4PB GNBS4 GPS4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNS4NA GNBS4 DNS4 XNS4_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XNS4NB XNS4_M GPS4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
-XNS4IP GNS4 GNBS4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-XNS4IN GNS4 GNBS4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XNS4IP GNS4 GNBS4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.58 l=0.35
+XNS4IN GNS4 GNBS4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.79 l=0.35
 * GROUP S5
 XIS5_1 S5 BOOT VIN VSS sky130_fd_pr__nfet_01v8_lvt w=4.99 l=0.35
 XIS5_2 S5 BOOT VIN VSS sky130_fd_pr__nfet_01v8_lvt w=4.99 l=0.35
@@ -471,7 +480,8 @@ XIS5_4 S5 BOOT VIN VSS sky130_fd_pr__nfet_01v8_lvt w=4.99 l=0.35
 XRS5_1 S5 GPS5 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=3.8 l=0.35
 XRS5_2 S5 GPS5 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=3.8 l=0.35
 XRS5_3 S5 GPS5 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=3.8 l=0.35
-XZS5 S5 GNS5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.85 l=0.35
+XZS5_1 S5 GNS5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.85 l=0.35
+XZS5_2 S5 GNS5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.85 l=0.35
 XAS5PA UPS5 HOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XAS5PB UPS5 SUB5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XAS5NA UPS5 HOLD XAS5_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -490,15 +500,15 @@ XNS5PA GNBS5 DNS5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNS5PB GNBS5 GPS5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XNS5NA GNBS5 DNS5 XNS5_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 XNS5NB XNS5_M GPS5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
-XNS5IP GNS5 GNBS5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-XNS5IN GNS5 GNBS5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+XNS5IP GNS5 GNBS5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.14 l=0.35
+XNS5IN GNS5 GNBS5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.57 l=0.35
 * GROUP S6
 XIS6_1 S6 BOOT VIN VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35
 XIS6_2 S6 BOOT VIN VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35
 XIS6_3 S6 BOOT VIN VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35
 XRS6_1 S6 GPS6 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35
 XRS6_2 S6 GPS6 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35
-XZS6 S6 GNS6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35
+XZS6 S6 GNS6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35
 XAS6PA UPS6 HOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XAS6PB UPS6 SUB6 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XAS6NA UPS6 HOLD XAS6_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -523,7 +533,7 @@ XNS6IN GNS6 GNBS6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
 XIS7_1 S7 BOOT VIN VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35
 XIS7_2 S7 BOOT VIN VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35
 XRS7 S7 GPS7 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35
-XZS7 S7 GNS7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.35
+XZS7 S7 GNS7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.35
 XAS7PA UPS7 HOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XAS7PB UPS7 SUB7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XAS7NA UPS7 HOLD XAS7_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
@@ -547,7 +557,7 @@ XNS7IN GNS7 GNBS7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
 * GROUP S8
 XIS8 S8 BOOT VIN VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.35
 XRS8 S8 GPS8 VREF VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35
-XZS8 S8 GNS8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+XZS8 S8 GNS8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.35
 XAS8PA UPS8 HOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XAS8PB UPS8 SUB8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XAS8NA UPS8 HOLD XAS8_M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35

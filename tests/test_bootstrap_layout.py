@@ -16,6 +16,8 @@ PORTS = {
     "bootstrap": ("IN", "EN", "BOOT", "VDD", "VSS"),
     "top_switch": ("TOP", "VCM", "BOOT", "VSS"),
 }
+CONDUCTORS = ("sd", "tap", "poly", "li1", "met1", "met2", "met3", "met4")
+CUTS = (("licon", ("sd", "tap", "poly"), "li1"), ("mcon", ("li1",), "met1"), ("via", ("met1",), "met2"), ("via2", ("met2",), "met3"), ("via3", ("met3",), "met4"))
 
 
 @pytest.fixture(scope="module")
@@ -54,6 +56,35 @@ def kind_of(name):
     return "pfet" if name in PFETS else "nfet"
 
 
+def connectivity(layout, cell):
+    """Nets from diffusion and poly up to met4, named by the texts on met1 to met4."""
+    shapes = {name: region(layout, cell, name) for name in CONDUCTORS[1:] + tuple(cut for cut, _, _ in CUTS)}
+    shapes["sd"] = region(layout, cell, "diff") - shapes["poly"]
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    for name, shape in shapes.items():
+        extractor.register(shape, name)
+        extractor.connect(shape)
+    for cut, below, above in CUTS:
+        for name in below + (above,):
+            extractor.connect(shapes[cut], shapes[name])
+    for metal in ("met1", "met2", "met3", "met4"):
+        for purpose in ("label", "pin"):
+            info = tech.LAYERS[f"{metal}.{purpose}"]
+            index = layout.find_layer(info.layer, info.datatype)
+            if index is not None:
+                extractor.connect(shapes[metal], extractor.make_text_layer(index, f"{metal}_{purpose}"))
+    extractor.extract_netlist()
+    return extractor, shapes
+
+
+def nets_in(extractor, shapes, layer, area):
+    names = set()
+    for box in (shapes[layer] & area).each():
+        net = extractor.probe_net(shapes[layer], box.bbox().center())
+        names.add(net.name if net is not None else None)
+    return names
+
+
 @pytest.mark.parametrize("name", PORTS)
 def test_every_port_is_labelled_once_on_metal(built, name):
     layout, cell = built[name]
@@ -85,14 +116,30 @@ def test_gates_match_the_size_table(built):
     assert drawn_gates(*built["top_switch"]) == {("nfet", w, 0.35): count}
 
 
-def test_wells_of_ct_and_vdd_keep_the_nwell_space(built):
+def test_wells_keep_the_nwell_space(built):
     layout, cell = built["bootstrap"]
     wells = list(region(layout, cell, "nwell").merged().each())
-    assert len(wells) == 3  # capacitor, XP3 and XP2, XP7 and XIP
+    assert len(wells) == 3  # capacitor, XP3 and XP2, the other pfets
     space = int(round(1.27 / layout.dbu))
     for i, well in enumerate(wells):
         for other in wells[i + 1 :]:
             assert kdb.Region(well).separation_check(kdb.Region(other), space).is_empty()
+
+
+def test_each_well_is_tied_to_its_own_net(built):
+    layout, cell = built["bootstrap"]
+    extractor, shapes = connectivity(layout, cell)
+    wells = region(layout, cell, "nwell").merged().each()
+    tied = sorted(sorted(nets_in(extractor, shapes, "tap", kdb.Region(well))) for well in wells)
+    assert tied == [["CT"], ["VDD"], ["X"]]
+
+
+def test_boost_capacitor_has_its_gates_on_ct_and_the_rest_on_x(built):
+    layout, cell = built["bootstrap"]
+    extractor, shapes = connectivity(layout, cell)
+    well = kdb.Region(max(region(layout, cell, "nwell").merged().each(), key=lambda well: well.area()))
+    assert nets_in(extractor, shapes, "poly", well) == {"CT"}
+    assert nets_in(extractor, shapes, "sd", well) == {"X"}
 
 
 @pytest.mark.parametrize(
@@ -117,7 +164,16 @@ def test_undrawable_top_switch_is_refused():
         top_switch(fresh_layout(), (0.3, 8))
 
 
-@pytest.mark.parametrize("change", [{"XP3": (5.0, 6)}, {"XN9": (4.0, 3), "XN8": (4.0, 5)}, {"XC": (8.0, 48, 5.0)}])
+@pytest.mark.parametrize(
+    "change",
+    [
+        {"XP3": (5.0, 2)},
+        {"XP3": (5.0, 4)},
+        {"XN9": (4.0, 3), "XN8": (4.0, 5)},
+        {"XC": (8.0, 48, 5.0)},
+        {"XIN": (1.0, 3), "XEN": (2.0, 2), "XDN": (0.42, 1), "XDP": (0.84, 2)},
+    ],
+)
 def test_nearby_sizes_are_drawn(change):
     layout = fresh_layout()
     cell = bootstrap(layout, {**SIZES, **change})

@@ -236,3 +236,28 @@ def test_test_cells_pass(write, name):
     report = check_layout(write(getattr(testcells, name)), name)
     assert report.devices
     assert report.lines()[-1] == "GUARD PASS", "\n".join(report.lines())
+
+
+# WELLS OFF VDD
+def test_pfet_ring_on_a_named_well_passes(tmp_path):
+    path = write_top(tmp_path, lambda top: (mos(top, "pfet"), ring(top, "n+", label="CT")))
+    assert not check_layout(path, "guard_case", wells=("CT", "X")).failures
+    assert not check_layout(path, "guard_case", wells=("X", "CT")).failures
+
+
+def test_pfet_ring_on_an_unnamed_well_fails(tmp_path):
+    path = write_top(tmp_path, lambda top: (mos(top, "pfet"), ring(top, "n+", label="CT")))
+    report = check_layout(path, "guard_case", wells=("X",))
+    assert "is on net CT not VDD or X" in fails(report)[0]
+    assert check_layout(path, "guard_case").failures
+
+
+def test_named_well_does_not_pass_an_nfet_ring(tmp_path):
+    path = write_top(tmp_path, lambda top: (mos(top, "nfet"), ring(top, "p+", label="CT")))
+    assert check_layout(path, "guard_case", wells=("CT",)).failures
+
+
+def test_wells_option_reaches_the_check(tmp_path, capsys):
+    path = write_top(tmp_path, lambda top: (mos(top, "pfet"), ring(top, "n+", label="CT")))
+    assert main([str(path), "guard_case", "--wells", "CT"]) == 0
+    assert main([str(path), "guard_case"]) != 0

@@ -47,29 +47,33 @@ def schematic_devices():
 
 def table_devices():
     """The same, from the generator's tables."""
-    nand_p, nand_n = switches.NAND
-    nor_p, nor_n = switches.NOR
-    delay_p, delay_n = switches.DELAY
-    buffer_p, buffer_n = switches.BUFFER
     table = check_sizes(SIZES)
     devices = {}
+
+    def inverter(name, sizes, l=0.35):
+        devices[f"{name}P"] = ("pfet", sizes[0], l, 1)
+        devices[f"{name}N"] = ("nfet", sizes[1], l, 1)
+
+    def gate(name, sizes):
+        for half in "AB":
+            devices[f"{name}P{half}"] = ("pfet", sizes[0], 0.35, 1)
+            devices[f"{name}N{half}"] = ("nfet", sizes[1], 0.35, 1)
+
     for stage in range(1, 5):
-        devices[f"XD{stage}P"] = ("pfet", delay_p, switches.DELAY_L, 1)
-        devices[f"XD{stage}N"] = ("nfet", delay_n, switches.DELAY_L, 1)
-    devices.update({"XHPA": ("pfet", nor_p, 0.35, 1), "XHPB": ("pfet", nor_p, 0.35, 1), "XHNA": ("nfet", nor_n, 0.35, 1), "XHNB": ("nfet", nor_n, 0.35, 1)})
-    for name in ("XHB", "XHC"):
-        devices[f"{name}P"] = ("pfet", buffer_p, 0.35, 1)
-        devices[f"{name}N"] = ("nfet", buffer_n, 0.35, 1)
+        inverter(f"XD{stage}", switches.DELAY, switches.DELAY_L)
+        inverter(f"XQ{stage}", switches.DELAY)
+    gate("XH", switches.STRONG_NOR)
+    gate("XT", switches.NAND)
+    for name, sizes in switches.BUFFERS.items():
+        inverter(name, sizes)
     for group in ROW:
         size = table[units(group)]
         for name, kind, entry in (("XI", "nfet", size.input), ("XR", "pfet", size.vref), ("XZ", "nfet", size.vss)):
             devices[f"{name}{group}"] = (kind, entry.w, 0.35, entry.fingers)
         for name, kind, entry in (("XP{}IP", "pfet", size.gp_p), ("XP{}IN", "nfet", size.gp_n), ("XN{}IP", "pfet", size.gn_p), ("XN{}IN", "nfet", size.gn_n)):
             devices[name.format(group)] = (kind, entry.w, 0.35, entry.fingers)
-        for gate, (p, n) in (("XA", (nand_p, nand_n)), ("XN", (nand_p, nand_n)), ("XB", (nor_p, nor_n)), ("XP", (nor_p, nor_n))):
-            for half in "AB":
-                devices[f"{gate}{group}P{half}"] = ("pfet", p, 0.35, 1)
-                devices[f"{gate}{group}N{half}"] = ("nfet", n, 0.35, 1)
+        for name, sizes in (("XA", switches.NAND), ("XN", switches.NAND), ("XB", switches.NOR), ("XP", switches.STRONG_NOR)):
+            gate(f"{name}{group}", sizes)
     return devices
 
 
@@ -95,10 +99,13 @@ def test_size_table_follows_the_schematic_tool(tool):
         size = table[count]
         sizes = tool.group_sizes(count)
         assert (size.input, size.vref, size.vss, size.gp_p, size.gn_n) == tuple(sizes.values()), group
-    assert switches.NAND == (tool.LOGIC_P, 2 * tool.LOGIC_N)
-    assert switches.NOR == (2 * tool.LOGIC_P, tool.LOGIC_N)
-    assert switches.DELAY == (tool.LOGIC_P, tool.LOGIC_N)
-    assert switches.BUFFER == (2 * tool.LOGIC_P, 2 * tool.LOGIC_N)
+        assert size.gp_n == size.gp_p, group
+    p, n = tool.LOGIC_P, tool.LOGIC_N
+    assert switches.NAND == (p, 2 * n)
+    assert switches.NOR == (2 * p, n)
+    assert switches.STRONG_NOR == (4 * p, 2 * n)
+    assert switches.DELAY == (p, n)
+    assert switches.BUFFERS == {"XHB": (tool.HOLDB_DRIVE * p, tool.HOLDB_DRIVE * n), "XHA": (3 * p, 3 * n), "XHC": (8 * p, 8 * n), "XTD": (2 * p, 2 * n)}
     assert (switches.L, switches.DELAY_L) == (tool.L, tool.DELAY_L)
 
 
@@ -131,7 +138,9 @@ def test_cells_follow_the_floorplan(built):
     tops = [where[group] for group in ROW]
     assert [p.x for p in tops] == sorted(p.x for p in tops)
     assert all(abs(p.y - 0) < 0.5 for p in tops)
-    assert where["TRACK"].x < tops[0].x
+    for net in ("TRACK", "TRACKD"):
+        assert where[net].x < tops[0].x, net
+        assert where[net].y < box.bottom + 0.5, net
     # each control pin on the lower edge, between its neighbours' bottom-plate pins
     edges = [where["TRACK"].x] + [p.x for p in tops] + [box.right]
     for index, group in enumerate(ROW):

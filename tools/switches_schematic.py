@@ -16,10 +16,11 @@ FINGER_MAX = 5.0  # um, widest finger of a switch
 # GROUP SWITCHES
 # Widths in um for one unit of 20 fF, so that every group sees the same time constant.
 # The input device gives 8.3 Ohm over the whole array at tt and mid-rail with 0.9 VDD of boost
-# (2970 Ohm um); the VREF pfet and VSS nfet give 0.8 ns per unit at ss_cold (7830 and 1850 Ohm um).
+# (2970 Ohm um). The VREF pfet gives 0.8 ns per unit at ss_cold (7830 Ohm um) and the VSS nfet 0.4 ns
+# (1850 Ohm um), because a subtractor group waits longer for its break-before-make.
 INPUT_PER_UNIT = 0.35
 VREF_PER_UNIT = 0.2
-VSS_PER_UNIT = 0.05
+VSS_PER_UNIT = 0.1
 # Each output inverter is a tenth of the switch it drives, and never below the logic size
 DRIVE_RATIO = 0.1
 LOGIC_N = 0.5
@@ -34,16 +35,17 @@ RELEASE_STAGES = 4  # inverters from HOLDB to the gate that raises TRACKD
 # on X. The well's junction then loads X, which IN drives while boosting, and not the boosted CT.
 BOOST_FINGER = (10.0, 6.0)  # W, L
 BOOST_FINGERS = 40
+DELAY_LENGTH = 1.0  # of the inverters that hold X at VSS
 BOOTSTRAP = {
-    # name: (kind, drain, gate, source, body, width per finger, fingers)
+    # name: (kind, drain, gate, source, body, width per finger, fingers[, length])
     "XIP": ("p", "ENB", "EN", "VDD", "VDD", 2.0, 2),
     "XIN": ("n", "ENB", "EN", "VSS", "VSS", 1.0, 2),
-    # X is released a little after the gate line starts to rise, so that the boost capacitor's
-    # bottom plate does not float below VSS before XN4 ties it to IN
-    "XDP": ("p", "ENBB", "ENB", "VDD", "VDD", 1.0, 1),
-    "XDN": ("n", "ENBB", "ENB", "VSS", "VSS", 0.5, 1),
-    "XEP": ("p", "ENBD", "ENBB", "VDD", "VDD", 2.0, 1),
-    "XEN": ("n", "ENBD", "ENBB", "VSS", "VSS", 1.0, 1),
+    # X is released only once the gate line has risen past a threshold, so that the boost
+    # capacitor's bottom plate does not float below VSS before XN4 ties it to IN
+    "XDP": ("p", "ENBB", "ENB", "VDD", "VDD", 1.0, 1, DELAY_LENGTH),
+    "XDN": ("n", "ENBB", "ENB", "VSS", "VSS", 0.5, 1, DELAY_LENGTH),
+    "XEP": ("p", "ENBD", "ENBB", "VDD", "VDD", 2.0, 1, DELAY_LENGTH),
+    "XEN": ("n", "ENBD", "ENBB", "VSS", "VSS", 1.0, 1, DELAY_LENGTH),
     "XN1": ("n", "X", "ENBD", "VSS", "VSS", 5.0, 2),
     "XP2": ("p", "CT", "BOOT", "VDD", "CT", 5.0, 2),
     # a weak XP3 lets the gate line rise over a few ns, so that the bottom plates move slowly
@@ -136,15 +138,14 @@ def bootstrap() -> str:
         "* CLOCK",
     ]
     for name in CLOCK:
-        kind, d, g, s, b, w, n = BOOTSTRAP[name]
-        lines += devices(name, kind, d, g, s, b, w, n)
+        lines += devices(name, *BOOTSTRAP[name])
     lines.append("* BOOST CAPACITOR")
     w, l = BOOST_FINGER
     lines += devices("XC", "p", "X", "CT", "X", "X", w, BOOST_FINGERS, l)
     lines.append("* CHARGE, BOOST AND DISCHARGE")
-    for name, (kind, d, g, s, b, w, n) in BOOTSTRAP.items():
+    for name, entry in BOOTSTRAP.items():
         if name not in CLOCK:
-            lines += devices(name, kind, d, g, s, b, w, n)
+            lines += devices(name, *entry)
     lines += [".ends", ""]
     return "\n".join(lines)
 
@@ -183,7 +184,7 @@ def switches() -> str:
         previous = out
     lines += nor2("XH", "HOLD0", "TRACK", "TD", 2)
     # HOLDB is one strong stage after HOLD0 and HOLD two, the first of them small, so that the two
-    # reach the 24 groups close together and the first pattern's VREF and VSS devices close together
+    # reach the 22 groups close together and the first pattern's VREF and VSS devices close together
     lines += inverter("XHB", "HOLDB", "HOLD0", HOLDB_DRIVE * LOGIC_P, HOLDB_DRIVE * LOGIC_N)
     lines += inverter("XHA", "HOLDX", "HOLD0", 3 * LOGIC_P, 3 * LOGIC_N)
     lines += inverter("XHC", "HOLD", "HOLDX", 8 * LOGIC_P, 8 * LOGIC_N)

@@ -18,18 +18,22 @@ SIZES = {
     "XC": (10.0, 40, 6.0),  # boost capacitor
     "XN1": (5.0, 2),
     "XP2": (5.0, 2),
-    "XP3": (5.0, 4),
+    "XP3": (5.0, 1),
     "XN4": (5.0, 2),
     "XN5": (1.0, 1),
     "XN6": (1.0, 1),
     "XP7": (1.0, 1),
     "XN9": (5.0, 4),
     "XN8": (5.0, 4),
-    "XIP": (2.0, 1),
-    "XIN": (1.0, 1),
+    "XIP": (2.0, 2),
+    "XIN": (1.0, 2),
+    "XDP": (1.0, 1, 1.0),
+    "XDN": (0.5, 1, 1.0),
+    "XEP": (2.0, 1, 1.0),
+    "XEN": (1.0, 1, 1.0),
 }
-PFETS = ("XC", "XP2", "XP3", "XP7", "XIP")
-TOP_SWITCH = (5.0, 8)  # XS
+PFETS = ("XC", "XP2", "XP3", "XP7", "XIP", "XDP", "XEP")
+TOP_SWITCH = (5.0, 24)  # XS
 
 
 class Size(NamedTuple):
@@ -67,9 +71,18 @@ DIFF_TAP_SPACE = 0.27  # difftap.3
 
 # Channel between the row of small devices and the capacitor's well, from the bottom up. The nets
 # that come down from the capacitor take the upper tracks.
-TRACKS = (("BOOT", WIDE), ("EN", TRACK), ("ENB", TRACK), ("X", WIDE), ("P", TRACK), ("VDD", TRACK))
-NFET_ROWS = ("xin", "xn5", "xn4", "xn9")  # left to right in the p+ ring
-VDD_ROWS = ("xp7", "xip")  # right to left in the VDD well
+TRACKS = (
+    ("BOOT", WIDE),
+    ("EN", TRACK),
+    ("ENB", TRACK),
+    ("ENBB", TRACK),
+    ("ENBD", TRACK),
+    ("X", WIDE),
+    ("P", TRACK),
+    ("VDD", TRACK),
+)
+NFET_ROWS = ("xen", "xdn", "xin", "xn5", "xn4", "xn9")  # left to right in the p+ ring
+VDD_ROWS = ("xp7", "xip", "xdp", "xep")  # right to left in the VDD well
 
 
 def check_sizes(sizes: dict[str, tuple]) -> dict[str, Size]:
@@ -158,19 +171,21 @@ def _row(layout: kdb.Layout, name: str, kind: str, size: Size, gates: list[str],
 def _rows(layout: kdb.Layout, table: dict[str, Size]) -> dict[str, Row]:
     t = table
     return {
+        # BOOT's column is placed over the strap that joins its two bars, and the CT bar, which runs out to
+        # the ring, at the bottom. Otherwise the via2 pad of P or VDD comes too close to one of them.
         "xp3": _row(
             layout, "xp3", "pfet", t["XP3"],
             ["P"] * t["XP3"].fingers + ["BOOT"] * t["XP2"].fingers,
             _joined("CT", "BOOT", t["XP3"].fingers, "VDD", t["XP2"].fingers),
-            ["CT", "VDD", "BOOT"],
-            [("P", WIRE), ("BOOT", WIDE), ("CT", WIDE), ("VDD", WIRE)],
+            ["BOOT", "VDD", "CT"],
+            [("BOOT", WIDE), ("P", WIRE), ("CT", WIDE), ("VDD", WIRE)],
         ),
         "xn4": _row(
             layout, "xn4", "nfet", t["XN4"],
-            ["BOOT"] * t["XN4"].fingers + ["ENB"] * t["XN1"].fingers,
+            ["BOOT"] * t["XN4"].fingers + ["ENBD"] * t["XN1"].fingers,
             _joined("X", "IN", t["XN4"].fingers, "VSS", t["XN1"].fingers),
             ["X", "VSS", "IN"],
-            [("BOOT", WIRE), ("IN", WIRE), ("X", WIRE), ("ENB", WIRE)],
+            [("BOOT", WIRE), ("IN", WIRE), ("X", WIRE), ("ENBD", WIRE)],
             ("VSS",),
         ),
         "xn9": _row(
@@ -212,7 +227,17 @@ def _rows(layout: kdb.Layout, table: dict[str, Size]) -> dict[str, Row]:
             [("VDD", WIRE), ("EN", WIRE), ("ENB", WIRE)],
             ("VDD",),
         ),
+        "xdn": _inverter(layout, "xdn", "nfet", t["XDN"], "ENB", "ENBB"),
+        "xdp": _inverter(layout, "xdp", "pfet", t["XDP"], "ENB", "ENBB"),
+        "xen": _inverter(layout, "xen", "nfet", t["XEN"], "ENBB", "ENBD"),
+        "xep": _inverter(layout, "xep", "pfet", t["XEP"], "ENBB", "ENBD"),
     }
+
+
+def _inverter(layout: kdb.Layout, name: str, kind: str, size: Size, gate: str, out: str) -> Row:
+    rail = "VSS" if kind == "nfet" else "VDD"
+    regions = _alternate(rail, out, size.fingers)
+    return _row(layout, name, kind, size, [gate] * size.fingers, regions, [rail, out], [(gate, WIRE), (out, WIRE)], (rail,))
 
 
 def _pad_reach(width: float) -> float:
@@ -225,14 +250,16 @@ def _pad_reach(width: float) -> float:
 def _met2_of_nets(layout: kdb.Layout, device: Device) -> list[tuple[str, kdb.DBox]]:
     """Every met2 box of a row with the net of the bar it touches, joining straps included."""
     index = layer_index(layout, "met2")
+    pieces = [shape.dbox for shape in device.cell.shapes(index).each()]
+    merged = kdb.Region([piece.to_itype(layout.dbu) for piece in pieces]).merged()
     shapes = []
     for net, bars in device.bars.items():
-        touching = kdb.Region()
-        for bar in bars:
-            touching.insert(bar.to_itype(layout.dbu))
-        for shape in device.cell.shapes(index).each():
-            if not (kdb.Region(shape.dbox.to_itype(layout.dbu)) & touching.sized(1)).is_empty():
-                shapes.append((net, shape.dbox))
+        touching = kdb.Region([bar.to_itype(layout.dbu) for bar in bars])
+        # a joining strap reaches its bar only through other met2 pieces
+        connected = merged.interacting(touching)
+        for piece in pieces:
+            if not connected.interacting(kdb.Region(piece.to_itype(layout.dbu))).is_empty():
+                shapes.append((net, piece))
     return shapes
 
 
@@ -262,7 +289,7 @@ class Wiring:
         ys = self.columns[(net, tech.snap(x))][1]
         return min(ys), max(ys)
 
-    def tap(self, net: str, bar: kdb.DBox, x: float, width: float, others: list[kdb.DBox]) -> kdb.DBox:
+    def tap(self, net: str, bar: kdb.DBox, x: float, width: float, others: list[kdb.DBox], own: list[kdb.DBox] = ()) -> kdb.DBox:
         """via2 from a met2 bar up to the net's column at x, the pad grown to the side that others leave free."""
         half = width / 2 - VIA2.above
         cuts = cut_positions(x - half, x + half, VIA2.size, VIA2.space)
@@ -278,6 +305,15 @@ class Wiring:
             raise ValueError(f"no room for the via2 of {net} at x = {x} um: other met2 lies on both sides of its bar")
         self.box("met2", min(pad.left, bar.right), bar.bottom, max(pad.right, bar.left), bar.top)
         self.box("met2", pad.left, pad.bottom, pad.right, pad.top)
+        # fill the notch that a pad taller than its bar leaves beside a strap of the same net
+        for box in own:
+            low, high = max(pad.bottom, box.bottom), min(pad.top, box.top)
+            if high <= low:
+                continue
+            if 0 < pad.left - box.right < MET2_SPACE:
+                self.box("met2", box.right, low, pad.left, high)
+            if 0 < box.left - pad.right < MET2_SPACE:
+                self.box("met2", pad.right, low, box.left, high)
         y = tech.snap(pad.center().y)
         for cut in cuts:
             draw_box(self.cell, self.layout, "via2", square(cut, y, VIA2.size))
@@ -345,7 +381,8 @@ def _place_taps(wiring: Wiring, row: Row) -> None:
     row.met2 = [(net, box.moved(row.x, row.y)) for net, box in _met2_of_nets(wiring.layout, row.device)]
     for net, width, _ in row.offsets():
         others = [box for other, box in row.met2 if other != net]
-        row.met2.append((net, wiring.tap(net, row.bar(net), row.column_x(net), width, others)))
+        own = [box for other, box in row.met2 if other == net]
+        row.met2.append((net, wiring.tap(net, row.bar(net), row.column_x(net), width, others, own)))
 
 
 def _tie_down(wiring: Wiring, row: Row, ring: Ring) -> None:
@@ -434,15 +471,15 @@ def bootstrap(layout: kdb.Layout, sizes: dict[str, tuple] | None = None) -> kdb.
     band = max(r.device.box.height() for r in rows.values()) + 2 * (CLEARANCE + TAP) + PIN + sum(w + TRACK_GAP for _, w in TRACKS)
     per_row, count = _cap_rows(cap, band)
     try:
-        cap_device = finger_row(layout, "bootstrap_xc", "pfet", cap.w, cap.l, ["X"] * per_row, ["CT"] * (per_row + 1))
+        cap_device = finger_row(layout, "bootstrap_xc", "pfet", cap.w, cap.l, ["CT"] * per_row, ["X"] * (per_row + 1))
     except ValueError as error:
         raise ValueError(f"XC: {error}") from None
-    cap_rows = [Row(cap_device, ["CT"] * (per_row + 1), tech.snap(cap.l + SD), []) for _ in range(count)]
+    cap_rows = [Row(cap_device, ["X"] * (per_row + 1), tech.snap(cap.l + SD), []) for _ in range(count)]
     ends = [cap_rows[0].region_x(i) for i in range(per_row + 1)]
-    ct_columns, x_columns = ends[0::2], ends[1::2]
+    x_columns, ct_columns = ends[0::2], ends[1::2]
 
     # ROW OF SMALL DEVICES
-    # nfets in one p+ ring, XP7 and XIP in the VDD well to its left, XP3 and XP2 in a well of CT to its right
+    # nfets in one p+ ring, the other pfets in the VDD well to its left, XP3 and XP2 in a well of CT to its right
     edge = 0.0
     for name in NFET_ROWS:
         row = rows[name]
@@ -501,13 +538,13 @@ def bootstrap(layout: kdb.Layout, sizes: dict[str, tuple] | None = None) -> kdb.
             others = [box for other, box in row.met2 if other != net]
             for x in xs:
                 row.met2.append((net, wiring.tap(net, row.bar(net), x, WIDE, others)))
-    well_ring = guard_ring(layout, cell, _union(r.extent() for r in cap_rows), "ntap", "CT", labelled=False)
+    well_ring = guard_ring(layout, cell, _union(r.extent() for r in cap_rows), "ntap", "X", labelled=False)
     _well_label(layout, cell, well_ring)
     for y in stripes:
         _tap_stripe(layout, cell, well_ring, y)
     for row in cap_rows:
         for side in ("left", "right"):
-            tie_to_ring(layout, cell, row.bar("CT"), well_ring, side)
+            tie_to_ring(layout, cell, row.bar("X"), well_ring, side)
     wiring.track("CT", tech.snap(cap_rows[0].y + cap.w / 2), WIDE, ct_columns)
 
     # PINS

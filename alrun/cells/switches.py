@@ -33,24 +33,25 @@ class Switch(NamedTuple):
 # Finger width in um and finger count of each sized device, by the unit count of the group,
 # in the order of Switch.
 SIZES = {
-    142: ((4.97, 10), (4.735, 6), (3.55, 2), (2.84, 1), (1.42, 1), (1.42, 1), (0.71, 1)),
-    172: ((4.63, 13), (4.915, 7), (4.3, 2), (3.44, 1), (1.72, 1), (1.72, 1), (0.86, 1)),
-    79: ((4.61, 6), (3.95, 4), (3.95, 1), (1.58, 1), (0.79, 1), (1.0, 1), (0.5, 1)),
-    57: ((4.99, 4), (3.8, 3), (2.85, 1), (1.14, 1), (0.57, 1), (1.0, 1), (0.5, 1)),
-    30: ((3.5, 3), (3.0, 2), (1.5, 1), (1.0, 1), (0.5, 1), (1.0, 1), (0.5, 1)),
-    16: ((2.8, 2), (3.2, 1), (0.8, 1), (1.0, 1), (0.5, 1), (1.0, 1), (0.5, 1)),
-    8: ((2.8, 1), (1.6, 1), (0.42, 1), (1.0, 1), (0.5, 1), (1.0, 1), (0.5, 1)),
-    4: ((1.4, 1), (0.8, 1), (0.42, 1), (1.0, 1), (0.5, 1), (1.0, 1), (0.5, 1)),
-    2: ((0.7, 1), (0.42, 1), (0.42, 1), (1.0, 1), (0.5, 1), (1.0, 1), (0.5, 1)),
-    1: ((0.42, 1), (0.42, 1), (0.42, 1), (1.0, 1), (0.5, 1), (1.0, 1), (0.5, 1)),
+    142: ((4.97, 10), (4.735, 6), (4.735, 3), (2.84, 1), (2.84, 1), (2.84, 1), (1.42, 1)),
+    172: ((4.63, 13), (4.915, 7), (4.3, 4), (3.44, 1), (3.44, 1), (3.44, 1), (1.72, 1)),
+    79: ((4.61, 6), (3.95, 4), (3.95, 2), (1.58, 1), (1.58, 1), (1.58, 1), (0.79, 1)),
+    57: ((4.99, 4), (3.8, 3), (2.85, 2), (1.14, 1), (1.14, 1), (1.14, 1), (0.57, 1)),
+    30: ((3.5, 3), (3.0, 2), (3.0, 1), (1.0, 1), (1.0, 1), (1.0, 1), (0.5, 1)),
+    16: ((2.8, 2), (3.2, 1), (1.6, 1), (1.0, 1), (1.0, 1), (1.0, 1), (0.5, 1)),
+    8: ((2.8, 1), (1.6, 1), (0.8, 1), (1.0, 1), (1.0, 1), (1.0, 1), (0.5, 1)),
+    4: ((1.4, 1), (0.8, 1), (0.42, 1), (1.0, 1), (1.0, 1), (1.0, 1), (0.5, 1)),
+    2: ((0.7, 1), (0.42, 1), (0.42, 1), (1.0, 1), (1.0, 1), (1.0, 1), (0.5, 1)),
+    1: ((0.42, 1), (0.42, 1), (0.42, 1), (1.0, 1), (1.0, 1), (1.0, 1), (0.5, 1)),
 }
 
 # logic, one finger a device: pfet and nfet width in um
 NAND = (1.0, 1.0)  # the nfets in series
-NOR = (2.0, 0.5)  # the pfets in series
-DELAY = (1.0, 0.5)  # TRACK delay chain
-BUFFER = (2.0, 1.0)  # HOLDB and HOLD drivers
-DELAY_L = 0.35
+NOR = (2.0, 0.5)  # XB<g>, the pfets in series
+STRONG_NOR = (4.0, 1.0)  # XP<g> and XH
+DELAY = (1.0, 0.5)  # inverters of the TRACK and HOLDB chains
+DELAY_L = 0.35  # TRACK chain only
+BUFFERS = {"XHB": (4.0, 2.0), "XHA": (3.0, 1.5), "XHC": (8.0, 4.0), "XTD": (2.0, 1.0)}  # HOLDB, HOLDX, HOLD, TRACKD
 
 # FLOORPLAN
 # units of A<k> and S<k> (AU and SU have one)
@@ -84,7 +85,14 @@ BOOT_TRACKS = (3, 4)
 # one neighbouring bar, and this order leaves it a side with no bar of another net.
 LOGIC = {"HOLD": 0, "CTRL": 1, "HOLDB": 2, "UP": 3, "GN": 4, "GP": 5, "DN": 6, "GPB": 7, "GNB": 8}
 LOGIC_TRACKS = 9
-HOLD_COLUMNS = {"TRACK": 1, "TD1": 2, "TD2": 3, "TD3": 4, "TD": 5, "HOLD0": 6, "HOLDB": 7, "HOLD": 8}
+DELAY_COLUMNS = {
+    "TRACK": 1, "TD1": 2, "TD2": 3, "TD3": 4, "TD": 5,
+    "HOLDB": 6, "HOLDB1": 7, "HOLDB2": 8, "HOLDB3": 9, "HOLDBD": 10,
+    "TRACKDB": 11, "TRACKD": 12,
+}
+HOLD_COLUMNS = {"HOLD0": 1, "TRACK": 2, "TD": 3, "HOLDB": 4, "HOLDX": 5, "HOLD": 6}
+# TRACK and TD cross from the delay cell to the hold cell on met4, this far under the nfet tier's top
+LINKS = {"TRACK": 0.6, "TD": 1.3}
 
 # met4 rails, as (low, high) from the reference of their tier
 VIN_RAIL = (1.0, 3.0)  # over IA, up to the top of the tier where that is higher
@@ -343,6 +351,7 @@ class SwitchCell:
         self.size = size
         nand_p, nand_n = NAND
         nor_p, nor_n = NOR
+        strong_p, strong_n = STRONG_NOR
         p, n = _rows(layout, name)
 
         # INPUT, VREF AND VSS SWITCHES
@@ -361,12 +370,14 @@ class SwitchCell:
         self.pfets = [
             (p("xni_p", size.gn_p.w, ["GNB"] * size.gn_p.fingers, _alternate("GN", "VDD", size.gn_p.fingers), ["GN", "VDD"]), LOGIC["GN"]),
             (p("xpi_p", size.gp_p.w, ["GPB"] * size.gp_p.fingers, _alternate("GP", "VDD", size.gp_p.fingers), ["GP", "VDD"]), LOGIC["GP"]),
-            (p("xbp", nor_p, ["CTRL", "HOLDB", "UP", "GN"], ["DN", "XB_M", "VDD", "XP_M", "GPB"], ["DN", "XB_M", "VDD", "XP_M", "GPB"]), 1),
+            (p("xbp", nor_p, ["CTRL", "HOLDB"], ["DN", "XB_M", "VDD"], ["DN", "XB_M", "VDD"]), 1),
+            (p("xpp", strong_p, ["UP", "GN"], ["VDD", "XP_M", "GPB"], ["VDD", "XP_M", "GPB"]), 3),
             (p("xap", nand_p, ["HOLD", "CTRL", "GP", "DN"], ["VDD", "UP", "VDD", "GNB", "VDD"], ["UP", "VDD", "GNB"]), 1),
         ]
         self.nfets = [
             (n("xan", nand_n, ["HOLD", "CTRL", "GP", "DN"], ["UP", "XA_M", "VSS", "XN_M", "GNB"], ["UP", "XA_M", "VSS", "XN_M", "GNB"]), 1),
-            (n("xbn", nor_n, ["CTRL", "HOLDB", "UP", "GN"], ["VSS", "DN", "VSS", "GPB", "VSS"], ["DN", "VSS", "GPB"]), 1),
+            (n("xbn", nor_n, ["CTRL", "HOLDB"], ["VSS", "DN", "VSS"], ["DN", "VSS"]), 1),
+            (n("xpn", strong_n, ["UP", "GN"], ["VSS", "GPB", "VSS"], ["GPB", "VSS"]), 3),
             (n("xpi_n", size.gp_n.w, ["GPB"] * size.gp_n.fingers, _alternate("GP", "VSS", size.gp_n.fingers), ["GP", "VSS"]), LOGIC["GP"]),
             (n("xni_n", size.gn_n.w, ["GNB"] * size.gn_n.fingers, _alternate("GN", "VSS", size.gn_n.fingers), ["GN", "VSS"]), LOGIC["GN"]),
         ]
@@ -455,36 +466,79 @@ class SwitchCell:
         return board
 
 
-class HoldCell:
-    """HOLD and HOLDB for every group: TRACK low for the delay of the chain, buffered."""
+class LogicCell:
+    """Rows of shared logic in the driver tiers, with a met3 column for each net."""
 
-    def __init__(self, layout: kdb.Layout, name: str):
+    def __init__(self, name: str, pfets: list[tuple[Device, int]], nfets: list[tuple[Device, int]], columns: dict[str, int], pins: tuple[str, ...] = ()):
         self.name = name
-        delay_p, delay_n = DELAY
-        nor_p, nor_n = NOR
-        buffer_p, buffer_n = BUFFER
-        p, n = _rows(layout, name)
-        self.pfets = [
-            (p("xd12p", delay_p, ["TRACK", "TD1"], ["TD1", "VDD", "TD2"], ["TD2", "VDD", "TD1"], l=DELAY_L), 1),
-            (p("xd34p", delay_p, ["TD2", "TD3"], ["TD3", "VDD", "TD"], ["TD", "VDD", "TD3"], l=DELAY_L), 1),
-            (p("xhp", nor_p, ["TD", "TRACK"], ["HOLD0", "XH_M", "VDD"], ["HOLD0", "XH_M", "VDD"]), 1),
-            (p("xbcp", buffer_p, ["HOLD0", "HOLDB"], ["HOLDB", "VDD", "HOLD"], ["HOLD", "VDD", "HOLDB"]), 1),
-        ]
-        self.nfets = [
-            (n("xbcn", buffer_n, ["HOLD0", "HOLDB"], ["HOLDB", "VSS", "HOLD"], ["HOLD", "VSS", "HOLDB"]), 1),
-            (n("xhn", nor_n, ["TRACK", "TD"], ["HOLD0", "VSS", "HOLD0"], ["HOLD0", "VSS"]), 1),
-            (n("xd34n", delay_n, ["TD2", "TD3"], ["TD3", "VSS", "TD"], ["TD", "VSS", "TD3"], l=DELAY_L), 1),
-            (n("xd12n", delay_n, ["TRACK", "TD1"], ["TD1", "VSS", "TD2"], ["TD2", "VSS", "TD1"], l=DELAY_L), 1),
-        ]
-        self.tracks = LOGIC_TRACKS
+        self.pfets = pfets
+        self.nfets = nfets
+        self.columns = columns
+        self.pins = pins  # met3 pins on the lower edge
+        used = max(first + _regions(device) - 1 for device, first in pfets + nfets)
+        self.tracks = max(max(columns.values()) + 1, used + 2)
 
     def draw(self, layout: kdb.Layout, frame: Frame) -> Board:
         board = Board(layout, self.name, self.tracks)
-        # The chain rows join an output to the next gate on the left, so their supplies leave on the right.
+        # The rows join a net to its own gate with a strap on the left, so their supplies leave on the right.
         for tier, rows in (("pfet", self.pfets), ("nfet", self.nfets)):
-            _stack_rows(board, rows, frame.content[tier][1], HOLD_COLUMNS, "right")
-        board.reach("TRACK", track(HOLD_COLUMNS["TRACK"]), frame.bottom + COLUMN_END)
+            _stack_rows(board, rows, frame.content[tier][1], self.columns, "right")
+        for net in self.pins:
+            board.reach(net, track(self.columns[net]), frame.bottom + COLUMN_END)
+        for net, y in _links(frame).items():
+            if net in self.columns:
+                board.via3(net, track(self.columns[net]), y)
         return board
+
+
+def delay_cell(layout: kdb.Layout) -> LogicCell:
+    """TD, TRACK delayed by four inverters, and TRACKD, TRACK gated by HOLDB delayed by four more."""
+    delay_p, delay_n = DELAY
+    nand_p, nand_n = NAND
+    driver_p, driver_n = BUFFERS["XTD"]
+    p, n = _rows(layout, "sar10_switches_delay")
+    pfets = [
+        (p("xd12p", delay_p, ["TRACK", "TD1"], ["TD1", "VDD", "TD2"], ["TD2", "VDD", "TD1"], l=DELAY_L), 1),
+        (p("xd34p", delay_p, ["TD2", "TD3"], ["TD3", "VDD", "TD"], ["TD", "VDD", "TD3"], l=DELAY_L), 1),
+        (p("xq12p", delay_p, ["HOLDB", "HOLDB1"], ["HOLDB1", "VDD", "HOLDB2"], ["HOLDB2", "VDD", "HOLDB1"]), 6),
+        (p("xq34p", delay_p, ["HOLDB2", "HOLDB3"], ["HOLDB3", "VDD", "HOLDBD"], ["HOLDBD", "VDD", "HOLDB3"]), 6),
+        (p("xtp", nand_p, ["TRACK", "HOLDBD"], ["VDD", "TRACKDB", "VDD"], ["TRACKDB", "VDD"]), 10),
+        (p("xtdp", driver_p, ["TRACKDB"], ["VDD", "TRACKD"], ["TRACKD", "VDD"]), 11),
+    ]
+    nfets = [
+        (n("xtdn", driver_n, ["TRACKDB"], ["VSS", "TRACKD"], ["TRACKD", "VSS"]), 11),
+        (n("xtn", nand_n, ["TRACK", "HOLDBD"], ["TRACKDB", "XT_M", "VSS"], ["TRACKDB", "XT_M", "VSS"]), 10),
+        (n("xq34n", delay_n, ["HOLDB2", "HOLDB3"], ["HOLDB3", "VSS", "HOLDBD"], ["HOLDBD", "VSS", "HOLDB3"]), 6),
+        (n("xq12n", delay_n, ["HOLDB", "HOLDB1"], ["HOLDB1", "VSS", "HOLDB2"], ["HOLDB2", "VSS", "HOLDB1"]), 6),
+        (n("xd34n", delay_n, ["TD2", "TD3"], ["TD3", "VSS", "TD"], ["TD", "VSS", "TD3"], l=DELAY_L), 1),
+        (n("xd12n", delay_n, ["TRACK", "TD1"], ["TD1", "VSS", "TD2"], ["TD2", "VSS", "TD1"], l=DELAY_L), 1),
+    ]
+    return LogicCell("sar10_switches_delay", pfets, nfets, DELAY_COLUMNS, ("TRACK", "TRACKD"))
+
+
+def hold_cell(layout: kdb.Layout) -> LogicCell:
+    """HOLD0, the NOR of TRACK and TD, and the drivers of HOLDB and HOLD for every group."""
+    strong_p, strong_n = STRONG_NOR
+    holdb_p, holdb_n = BUFFERS["XHB"]
+    holdx_p, holdx_n = BUFFERS["XHA"]
+    hold_p, hold_n = BUFFERS["XHC"]
+    if holdb_p != strong_p:
+        raise ValueError(f"the XHB pfet shares the row of XH and needs its width, {strong_p} um, not {holdb_p} um")
+    p, n = _rows(layout, "sar10_switches_hold")
+    # HOLD0 must be the first gate of xhp, so that the strap to its drain stays under the TRACK and TD
+    # bars on their way left to the columns.
+    pfets = [
+        (p("xhp", strong_p, ["HOLD0", "TRACK", "TD"], ["HOLDB", "VDD", "XH_M", "HOLD0"], ["HOLDB", "HOLD0", "XH_M", "VDD"]), 1),
+        (p("xhap", holdx_p, ["HOLD0"], ["HOLDX", "VDD"], ["HOLDX", "VDD"]), 1),
+        (p("xhcp", hold_p, ["HOLDX"], ["HOLD", "VDD"], ["HOLD", "VDD"]), 4),
+    ]
+    nfets = [
+        (n("xhcn", hold_n, ["HOLDX"], ["HOLD", "VSS"], ["HOLD", "VSS"]), 4),
+        (n("xhan", holdx_n, ["HOLD0"], ["HOLDX", "VSS"], ["HOLDX", "VSS"]), 1),
+        (n("xhbn", holdb_n, ["HOLD0"], ["HOLDB", "VSS"], ["HOLDB", "VSS"]), 1),
+        (n("xhn", strong_n, ["TRACK", "TD"], ["HOLD0", "VSS", "HOLD0"], ["HOLD0", "VSS"]), 2),
+    ]
+    return LogicCell("sar10_switches_hold", pfets, nfets, HOLD_COLUMNS)
 
 
 def _stack_rows(board: Board, rows: list[tuple[Device, int]], top: float, columns: dict[str, int], side: str | None = None) -> None:
@@ -496,7 +550,7 @@ def _stack_rows(board: Board, rows: list[tuple[Device, int]], top: float, column
         top = edge + low - ROW_GAP
 
 
-def _frame(switches: list[SwitchCell], hold: HoldCell) -> Frame:
+def _frame(switches: list[SwitchCell], logic: list[LogicCell]) -> Frame:
     inset = CLEARANCE + TAP
     low = min(min(s.input_extent()[0] for s in switches), VSS_RAIL[0] - RAIL_GAP)
     high = max(s.input_extent()[1] for s in switches)
@@ -512,12 +566,16 @@ def _frame(switches: list[SwitchCell], hold: HoldCell) -> Frame:
 
     # the pfet ring shares its upper side with the VREF ring
     top = ring_bottom + TAP - inset
-    height = max(_stack(cell.pfets) for cell in [*switches, hold])
+    height = max(_stack(cell.pfets) for cell in [*switches, *logic])
     content["pfet"] = (top - height, top)
     top = top - height - inset - MIXED_GAP - inset
-    height = max(_stack(cell.nfets) for cell in [*switches, hold])
+    height = max(_stack(cell.nfets) for cell in [*switches, *logic])
     content["nfet"] = (top - height, top)
     return Frame(y_input, y_vref, content, tech.snap(top - height - inset))
+
+
+def _links(frame: Frame) -> dict[str, float]:
+    return {net: tech.snap(frame.content["nfet"][1] - depth) for net, depth in LINKS.items()}
 
 
 def _ring_box(x: float, width: float, content: tuple[float, float]) -> kdb.DBox:
@@ -542,44 +600,49 @@ def sar10_switches(layout: kdb.Layout, sizes: dict | None = None) -> kdb.Cell:
 
     # CELLS
     # Groups of one size share a cell, and AU and SU tie their control in the top cell.
-    hold = HoldCell(layout, "sar10_switches_hold")
+    logic = {"DELAY": delay_cell(layout), "HOLD": hold_cell(layout)}
     kinds = {}
     for group in ROW:
         count = units(group)
         if count not in kinds:
             kinds[count] = SwitchCell(layout, f"sar10_switches_u{count}", table[count])
-    frame = _frame(list(kinds.values()), hold)
+    frame = _frame(list(kinds.values()), list(logic.values()))
     boards = {count: kind.draw(layout, frame) for count, kind in kinds.items()}
-    boards["HOLD"] = hold.draw(layout, frame)
+    boards.update({name: part.draw(layout, frame) for name, part in logic.items()})
     for board in boards.values():
         board.finish()
 
     # PLACEMENT
     slots = []
     x = 0.0
-    for name in ("HOLD", *ROW):
-        board = boards[name if name == "HOLD" else units(name)]
+    for name in (*logic, *ROW):
+        board = boards[name if name in logic else units(name)]
         cell.insert(kdb.DCellInstArray(board.cell.cell_index(), kdb.DTrans(x, 0)))
         slots.append((name, x, board))
         x = tech.snap(x + board.width)
+    origin = {name: x0 for name, x0, _ in slots}
+
+    def column(name: str, net: str) -> float:
+        columns = logic[name].columns if name in logic else LOGIC
+        return tech.snap(origin[name] + track(columns[net]))
 
     # GUARD RINGS
     rings: dict[str, dict[str, Ring]] = {tier: {} for tier in frame.content}
     for name, x0, board in slots:
-        for tier in ("pfet", "nfet") if name == "HOLD" else frame.content:
+        for tier in ("pfet", "nfet") if name in logic else frame.content:
             kind, net = ("ntap", "VDD") if tier in ("vref", "pfet") else ("ptap", "VSS")
             rings[tier][name] = guard_ring(layout, cell, _ring_box(x0, board.width, frame.content[tier]), kind, net, labelled=False)
 
     # VSS STRAPS
     # The input ring and the driver nfet ring are joined on met1 beyond both ends of the row.
-    first, last = ROW[0], ROW[-1]
+    start, first, last = slots[0][0], ROW[0], ROW[-1]
     top = rings["input"][first].outer.top
-    bottom = rings["nfet"]["HOLD"].outer.bottom
-    left = tech.snap(rings["nfet"]["HOLD"].outer.left - STRAP_GAP - TAP)
+    bottom = rings["nfet"][start].outer.bottom
+    left = tech.snap(rings["nfet"][start].outer.left - STRAP_GAP - TAP)
     right = tech.snap(rings["nfet"][last].outer.right + STRAP_GAP + TAP)
     draw_box(cell, layout, "met1", kdb.DBox(left, bottom, left + TAP, top))
     draw_box(cell, layout, "met1", kdb.DBox(right - TAP, bottom, right, top))
-    for y, near_left in ((rings["input"][first].outer.bottom, rings["input"][first].outer.left), (rings["nfet"]["HOLD"].outer.top - TAP, rings["nfet"]["HOLD"].outer.left)):
+    for y, near_left in ((rings["input"][first].outer.bottom, rings["input"][first].outer.left), (rings["nfet"][start].outer.top - TAP, rings["nfet"][start].outer.left)):
         draw_box(cell, layout, "met1", kdb.DBox(left, y, near_left, y + TAP))
         draw_box(cell, layout, "met1", kdb.DBox(rings["nfet"][last].outer.right, y, right, y + TAP))
 
@@ -602,24 +665,32 @@ def sar10_switches(layout: kdb.Layout, sizes: dict | None = None) -> kdb.Cell:
         for x0 in (ring.outer.left + TAP / 2, ring.outer.right - TAP / 2):
             _stack_via(layout, cell, tech.snap(x0), y, "met4")
     for name, x0, board in slots:
-        columns = HOLD_COLUMNS if name == "HOLD" else LOGIC
         for net in ("HOLD", "HOLDB"):
-            draw_box(cell, layout, "via3", square(tech.snap(x0 + track(columns[net])), tech.snap(sum(rails[net]) / 2), VIA3.size))
+            if name not in logic or net in logic[name].columns:
+                draw_box(cell, layout, "via3", square(column(name, net), tech.snap(sum(rails[net]) / 2), VIA3.size))
+
+    # LINKS
+    half = VIA3.size / 2 + VIA3.above
+    for net, y in _links(frame).items():
+        ends = [column(name, net) for name in logic]
+        draw_box(cell, layout, "met4", kdb.DBox(tech.snap(min(ends) - half), tech.snap(y - half), tech.snap(max(ends) + half), tech.snap(y + half)))
 
     # PORTS
     for net in ("VIN", "BOOT", "VREF"):
         y0, y1 = rails[net]
         label(cell, layout, "met4", net, kdb.DBox(left, tech.snap(y0), left + 2 * PIN, tech.snap(y1)))
-    side = rings["pfet"]["HOLD"].sides[2]
+    side = rings["pfet"][start].sides[2]
     y = tech.snap(side.center().y)
     label(cell, layout, "met1", "VDD", kdb.DBox(side.left, y - PIN / 2, side.right, y + PIN / 2))
     label(cell, layout, "met1", "VSS", kdb.DBox(left, bottom, left + TAP, bottom + PIN))
-    x = track(HOLD_COLUMNS["TRACK"])
-    label(cell, layout, "met3", "TRACK", kdb.DBox(x - WIRE / 2, frame.bottom, x + WIRE / 2, frame.bottom + PIN))
-    for name, x0, board in slots[1:]:
+    for name, part in logic.items():
+        for net in part.pins:
+            x = column(name, net)
+            label(cell, layout, "met3", net, kdb.DBox(x - WIRE / 2, frame.bottom, x + WIRE / 2, frame.bottom + PIN))
+    for name, x0, board in slots[len(logic) :]:
         x = tech.snap(x0 + track(G_TRACK))
         label(cell, layout, "met3", name, kdb.DBox(x - WIRE / 2, -PIN, x + WIRE / 2, 0))
-        x = tech.snap(x0 + track(LOGIC["CTRL"]))
+        x = column(name, "CTRL")
         net = control(name)
         if net in SUPPLIES:
             ring = rings["nfet" if net == "VSS" else "pfet"][name]

@@ -100,7 +100,7 @@ def holes_around(ring: Ring, island: kdb.Region) -> bool:
     return False
 
 
-def judge_device(kind: str, gate: kdb.Box, island: kdb.Region, rings: list[Ring], names: dict[str, str], dbu: float) -> Device:
+def judge_device(kind: str, gate: kdb.Box, island: kdb.Region, rings: list[Ring], names: dict[str, tuple[str, ...]], dbu: float) -> Device:
     wanted = RING_OF[kind]
     around = sorted((r for r in rings if holes_around(r, island)), key=lambda r: r.polygon.bbox().area())
     own = [r for r in around if r.kind == wanted]
@@ -109,9 +109,9 @@ def judge_device(kind: str, gate: kdb.Box, island: kdb.Region, rings: list[Ring]
         if other:
             return Device(kind, gate, other[0], f"in {ring_name(other[0], dbu)} only, needs a closed {wanted} ring")
         return Device(kind, gate, None, f"no closed {wanted} ring around it")
-    net = names[wanted]
+    nets = names[wanted]
     for ring in own:
-        if ring.labels == {net}:
+        if len(ring.labels) == 1 and next(iter(ring.labels)) in nets:
             return Device(kind, gate, ring, None)
 
     # innermost ring names the problem
@@ -121,7 +121,7 @@ def judge_device(kind: str, gate: kdb.Box, island: kdb.Region, rings: list[Ring]
     elif len(ring.labels) > 1:
         problem = f"{ring_name(ring, dbu)} carries labels {', '.join(sorted(ring.labels))}"
     else:
-        problem = f"{ring_name(ring, dbu)} is on net {next(iter(ring.labels))} not {net}"
+        problem = f"{ring_name(ring, dbu)} is on net {next(iter(ring.labels))} not {' or '.join(nets)}"
     return Device(kind, gate, ring, problem)
 
 
@@ -169,7 +169,7 @@ def labelled_rings(layout: kdb.Layout, cell: kdb.Cell, indexes: dict[str, int | 
     return out
 
 
-def check_layout(gds: pathlib.Path, cell_name: str, vss: str = "VSS", vdd: str = "VDD") -> Report:
+def check_layout(gds: pathlib.Path, cell_name: str, vss: str = "VSS", vdd: str = "VDD", wells: tuple[str, ...] = ()) -> Report:
     layout, cell = load_flat(gds, cell_name)
     indexes = {}
     for name in ("diff", "tap", "poly", "nwell", "nsdm", "psdm") + _CONDUCTORS[1:] + _TEXTS:
@@ -196,7 +196,7 @@ def check_layout(gds: pathlib.Path, cell_name: str, vss: str = "VSS", vdd: str =
     rings = {"p+": ((tap & psdm) - nwell).merged(True, 0), "n+": (tap & nsdm & nwell).merged(True, 0)}
     report = Report([], layout.dbu)
     all_rings = labelled_rings(layout, cell, indexes, rings)
-    names = {"p+": vss, "n+": vdd}
+    names = {"p+": (vss,), "n+": (vdd, *wells)}
 
     for polygon in sorted(gates.each(), key=lambda p: (p.bbox().center().x, p.bbox().center().y)):
         gate = polygon.bbox()
@@ -215,10 +215,12 @@ def main(argv=None) -> int:
     parser.add_argument("cell")
     parser.add_argument("--vss", default="VSS", help="net of the p+ rings")
     parser.add_argument("--vdd", default="VDD", help="net of the n+ rings")
+    parser.add_argument("--wells", default="", help="comma-separated nets of n-wells that are not on VDD, such as a boosted well")
     args = parser.parse_args(argv)
 
     def judge():
-        report = check_layout(args.gds, args.cell, args.vss, args.vdd)
+        wells = tuple(net for net in args.wells.split(",") if net)
+        report = check_layout(args.gds, args.cell, args.vss, args.vdd, wells)
         return report.lines(), not report.failures
 
     return run("guard", judge)

@@ -12,7 +12,7 @@ FACTOR = 2.0  # the hand estimate must catch a noise figure that is off by this 
 FIGURE = re.compile(r"(\w+) = (\S+)$")
 
 
-def read_figures(log: pathlib.Path, names: tuple[str, ...]) -> dict[str, float]:
+def read_figures(log: pathlib.Path, names: tuple[str, ...], positive: bool = True) -> dict[str, float]:
     """name = value lines of a bench's printout, each name exactly once."""
     if not log.is_file():
         raise CheckError(f"bench printout {log} not found")
@@ -28,8 +28,8 @@ def read_figures(log: pathlib.Path, names: tuple[str, ...]) -> dict[str, float]:
             value = float(text)
         except ValueError:
             raise CheckError(f"{log}: {name} is '{text}', not a number") from None
-        if not math.isfinite(value) or value <= 0:
-            raise CheckError(f"{log}: {name} = {text} is not a positive figure")
+        if not math.isfinite(value) or (positive and value <= 0):
+            raise CheckError(f"{log}: {name} = {text} is not a {'positive ' if positive else ''}figure")
         values[name] = value
     missing = [n for n in names if n not in values]
     if missing:
