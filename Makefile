@@ -10,7 +10,7 @@ SOURCES := $(shell find alrun -name '*.py')
 SAR10_JUMPS := 512,142,172,79,57,30,16,8,4,2,1
 EXAMPLE_JUMPS := 8,3,2,1,1
 
-.PHONY: all gds setup test signoff demo bench-linearity bench-noise bench-offset checks check-centroid check-guard check-shield check-coupling check-coupling-extracted check-weights check-noise-hand check-goal-fault route-report schematics clean
+.PHONY: all gds setup test signoff demo bench-linearity bench-noise bench-offset checks check-centroid check-guard check-shield check-coupling check-coupling-extracted check-weights check-noise-hand check-hd2-hand check-goal-fault route-report schematics clean
 
 all: gds
 
@@ -59,6 +59,10 @@ check-weights:
 # compares the tt noise figure with the bench's own hand estimate, so it runs after signoff
 check-noise-hand:
 	$(PYTHON) -m alrun.checks.noise_hand build/signoff/sar10/spec/noise/tt/command.log
+
+# compares the tt HD2 of the tracking bench with omega delta-tau / 4 from the sampling bench, so it runs after signoff
+check-hd2-hand:
+	$(PYTHON) -m alrun.checks.hd2_hand build/signoff/sar10/spec/tracking/tt/post.log build/signoff/sar10/spec/sampling/tt/run.log
 
 # stands in for the input_pair_half entry on the noise goal, which signoff cannot plant: judges the
 # noise that signoff's input_pair_half run measured against the goal's 200 uV. A fault that the goal

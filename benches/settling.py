@@ -17,10 +17,9 @@ LSB_STEP = 2  # A2 moves up by the whole reference before comparison 2
 LSB_UNITS = 142
 
 # HAND ESTIMATE OF STEP 6
-# A6 moves up half a cycle before comparison 6; its driver takes about half a nanosecond.
+# A6 moves up to VREF half a cycle before comparison 6, through its VREF pfet, whose resistance
+# the deck prints; the plate sees its own units in series with the rest of the array.
 MOVE_6 = TIMING.release + 5.5 * TIMING.cycle
-FIT_START = 1.0e-9
-FIT_SPAN = 1.5e-9
 UNIT = 19.97e-15  # cap_mim_m3_1 of 3.01 um at tt
 GROUP_6 = 30 * UNIT
 TOTAL = 1024 * UNIT + 50e-15
@@ -28,7 +27,7 @@ VCM = 0.6
 RON = re.compile(r"^\s*ron6\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
-def figures(workdir: pathlib.Path) -> dict[str, float]:
+def figures(workdir: pathlib.Path, vdd: float) -> dict[str, float]:
     fast_time, fast = read_wrdata(workdir / "settling_fast.txt", ["top", "a6"])
     long_time, final = read_wrdata(workdir / "settling_long.txt", ["top"])
     result = settling((fast_time, fast["top"]), (long_time, final["top"]), TIMING, LSB_STEP, LSB_UNITS)
@@ -43,7 +42,7 @@ def figures(workdir: pathlib.Path) -> dict[str, float]:
     ron = float(found.group(1))
     if not (math.isfinite(ron) and ron > 0):
         raise SettlingError(f"ron6 = {ron} is not a resistance")
-    tau = time_constant(fast_time, fast["top"], float(result.settled[5]), MOVE_6 + FIT_START, FIT_SPAN)
+    tau = time_constant(fast_time, fast["a6"], vdd, MOVE_6)
     hand = ron * GROUP_6 * (TOTAL - GROUP_6) / TOTAL
     return {
         "settle_first_lsb": first,
@@ -60,8 +59,12 @@ def figures(workdir: pathlib.Path) -> dict[str, float]:
 
 def main() -> int:
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd):
+        print("settling: SIGNOFF_VDD is needed", file=sys.stderr)
+        return 2
     try:
-        values = figures(workdir)
+        values = figures(workdir, vdd)
     except (SettlingError, SpectrumError) as error:
         print(f"settling: {error}", file=sys.stderr)
         return 1

@@ -44,8 +44,8 @@ CTOP TOP 0 50f
 * HAND ESTIMATE
 * The group-6 VREF pfet alone, on at full gate drive with 1 mV across it
 VDS6 DS6 VREF -1m
-XR6A DS6 VSS VREF VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35
-XR6B DS6 VSS VREF VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35
+XR6A DS6 VSS VREF VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35
+XR6B DS6 VSS VREF VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35
 
 .control
 set num_threads=1

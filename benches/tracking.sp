@@ -40,8 +40,9 @@ CTOP TOP 0 50f
 
 .control
 set num_threads=1
-* A 200 ps step limit moved a settled sample by 9 uV from a 50 ps limit on the schematic at tt.
-tran 5p 13.2u 0 200p
+* A 1 ns step limit moved a settled sample by 27 uV from a 50 ps limit on the schematic at tt,
+* and HD2 by 0.3 dB from a 200 ps limit, at a quarter of the time.
+tran 5p 13.2u 0 1n
 meas tran bootstrap_current avg i(vddb) from=0.4u to=13.2u
 let bootstrap_uw = -1e6 * bootstrap_current * v(vdd)[0]
 print bootstrap_uw

@@ -71,13 +71,26 @@ def test_a_garbled_waveform_fails():
 
 
 def test_the_time_constant_is_read_back():
-    time, value = top_plate(1.0)
-    final = 0.6 + sum(MOVES[:7]) * LSB
-    start = TIMING.release + 6.5 * TIMING.cycle
-    assert time_constant(time, value, final, start + 1e-9, 1.5e-9) == pytest.approx(TAU, rel=1e-3)
+    # a plate that waits 1.5 ns for its driver and then settles with TAU
+    time = np.linspace(0, 20e-9, 20001)
+    plate = 1.2 * (1 - np.exp(-np.maximum(time - 1.5e-9, 0) / TAU))
+    assert time_constant(time, plate, 1.2, 0.0) == pytest.approx(TAU, rel=1e-3)
 
 
-def test_a_waveform_that_does_not_approach_fails():
+@pytest.mark.parametrize("tau", [0.3e-9, 1.2e-9])
+def test_slower_and_faster_plates_are_told_apart(tau):
+    time = np.linspace(0, 20e-9, 20001)
+    plate = 1.2 * (1 - np.exp(-time / tau))
+    assert time_constant(time, plate, 1.2, 0.0) == pytest.approx(tau, rel=1e-2)
+
+
+def test_a_plate_that_never_gets_close_fails():
     time = np.linspace(0, 1e-8, 101)
     with pytest.raises(SettlingError):
-        time_constant(time, np.linspace(0, 1, 101), 0.0, 1e-9, 1e-9)
+        time_constant(time, np.full(101, 0.5), 1.2, 0.0)
+
+
+def test_a_plate_already_at_its_final_value_fails():
+    time = np.linspace(0, 1e-8, 101)
+    with pytest.raises(SettlingError):
+        time_constant(time, np.full(101, 1.2), 1.2, 0.0)

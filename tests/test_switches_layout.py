@@ -98,11 +98,13 @@ def test_size_table_follows_the_schematic_tool(tool):
     for group, count in tool.groups():
         size = table[count]
         sizes = tool.group_sizes(count)
-        assert (size.input, size.vref, size.vss, size.gp_p, size.gn_n) == tuple(sizes.values()), group
+        wn, nn = sizes["drive_n"]
+        assert (size.input, size.vref, size.vss, size.gp_p) == (sizes["input"], sizes["vref"], sizes["vss"], sizes["drive_p"]), group
         assert size.gp_n == size.gp_p, group
+        assert size.gn_n == (tool.snap(2 * wn), nn), group
     p, n = tool.LOGIC_P, tool.LOGIC_N
     assert switches.NAND == (p, 2 * n)
-    assert switches.NOR == (2 * p, n)
+    assert switches.NOR == (4 * p, 2 * n)
     assert switches.STRONG_NOR == (4 * p, 2 * n)
     assert switches.DELAY == (p, n)
     assert switches.BUFFERS == {"XHB": (tool.HOLDB_DRIVE * p, tool.HOLDB_DRIVE * n), "XHA": (3 * p, 3 * n), "XHC": (8 * p, 8 * n), "XTD": (2 * p, 2 * n)}

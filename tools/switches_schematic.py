@@ -16,11 +16,12 @@ FINGER_MAX = 5.0  # um, widest finger of a switch
 # GROUP SWITCHES
 # Widths in um for one unit of 20 fF, so that every group sees the same time constant.
 # The input device gives 8.3 Ohm over the whole array at tt and mid-rail with 0.9 VDD of boost
-# (2970 Ohm um). The VREF pfet gives 0.8 ns per unit at ss_cold (7830 Ohm um) and the VSS nfet 0.4 ns
-# (1850 Ohm um), because a subtractor group waits longer for its break-before-make.
+# (2970 Ohm um). The VREF and VSS devices are sized for the slew of a whole-reference step at
+# ss_cold on the extracted row, which left 0.06 LSB at comparisons 6 to 11 (7830 and 1850 Ohm um
+# in triode give 0.53 and 0.19 ns per unit).
 INPUT_PER_UNIT = 0.35
-VREF_PER_UNIT = 0.2
-VSS_PER_UNIT = 0.1
+VREF_PER_UNIT = 0.3
+VSS_PER_UNIT = 0.2
 # Each output inverter is a tenth of the switch it drives, and never below the logic size
 DRIVE_RATIO = 0.1
 LOGIC_N = 0.5
@@ -207,7 +208,7 @@ def switches() -> str:
         lines += devices(f"XZ{name}", "n", name, f"GN{name}", "VSS", "VSS", *sizes["vss"])
         # pfet on only with the nfet's gate low, nfet on only with the pfet's gate high
         lines += nand2(f"XA{name}", f"UP{name}", "HOLD", control)
-        lines += nor2(f"XB{name}", f"DN{name}", "HOLDB", control)
+        lines += nor2(f"XB{name}", f"DN{name}", "HOLDB", control, 2)
         lines += nor2(f"XP{name}", f"GPB{name}", f"UP{name}", f"GN{name}", 2)
         wp, np_ = sizes["drive_p"]
         wn, nn = sizes["drive_n"]
@@ -215,7 +216,7 @@ def switches() -> str:
         lines += devices(f"XP{name}IN", "n", f"GP{name}", f"GPB{name}", "VSS", "VSS", wp, np_)
         lines += nand2(f"XN{name}", f"GNB{name}", f"DN{name}", f"GP{name}")
         lines += devices(f"XN{name}IP", "p", f"GN{name}", f"GNB{name}", "VDD", "VDD", max(LOGIC_P, snap(2 * wn)), nn)
-        lines += devices(f"XN{name}IN", "n", f"GN{name}", f"GNB{name}", "VSS", "VSS", wn, nn)
+        lines += devices(f"XN{name}IN", "n", f"GN{name}", f"GNB{name}", "VSS", "VSS", snap(2 * wn), nn)
     lines += [".ends", ""]
     return "\n".join(lines)
 

@@ -65,10 +65,28 @@ def settling(fast: tuple[np.ndarray, np.ndarray], final: tuple[np.ndarray, np.nd
     return Result(lsb, (read - settled) / lsb, settled)
 
 
-def time_constant(time: np.ndarray, values: np.ndarray, final: float, start: float, span: float) -> float:
-    """Time constant of an exponential approach to final, from the error at start and start + span."""
-    first, second = _sampled(time, values, np.array([start, start + span]), "fast")
-    near, far = abs(first - final), abs(second - final)
-    if not far < near or far == 0:
-        raise SettlingError(f"the top plate does not approach {final:.6g} V between {start:.4g} and {start + span:.4g} s")
-    return span / math.log(near / far)
+def time_constant(time: np.ndarray, values: np.ndarray, final: float, start: float) -> float:
+    """Time constant of the tail of a step that starts at `start` towards final.
+
+    It is half the time the error takes from 1/e to 1/e^3 of the step, so that the driver's
+    delay and the slew at the start of the step do not count.
+    """
+    if time.ndim != 1 or time.size != values.size or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise SettlingError("fast waveform is malformed")
+    after = time >= start
+    if not np.any(after):
+        raise SettlingError(f"the waveform ends before {start:.4g} s")
+    error = np.abs(values[after] - final)
+    step = error[0]
+    if not step > 0:
+        raise SettlingError(f"the waveform starts at its final value {final:.6g} V")
+    moments = []
+    for level in (math.exp(-1), math.exp(-3)):
+        below = np.flatnonzero(error <= level * step)
+        if below.size == 0 or below[0] == 0:
+            raise SettlingError(f"the error does not fall to {level:.3f} of the step after {start:.4g} s")
+        index = below[0]
+        t0, t1 = time[after][index - 1], time[after][index]
+        e0, e1 = error[index - 1], error[index]
+        moments.append(t0 + (e0 - level * step) * (t1 - t0) / (e0 - e1))
+    return (moments[1] - moments[0]) / 2
