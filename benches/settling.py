@@ -48,6 +48,7 @@ def figures(workdir: pathlib.Path, vdd: float) -> dict[str, float]:
         "settle_first_lsb": first,
         "settle_coarse_lsb": coarse,
         "settle_fine_lsb": fine,
+        "settle_step6_lsb": abs(float(result.errors[5])),
         "lsb_uv": 1e6 * result.lsb,
         # the input sits at half the reference, where the first pattern leaves the top plate at VCM
         "top_offset_lsb": (float(result.settled[0]) - VCM) / result.lsb,

@@ -51,6 +51,14 @@ XC_37 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
 XC_38 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
 XC_39 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
 XC_40 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_41 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_42 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_43 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_44 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_45 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_46 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_47 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
+XC_48 X CT X X sky130_fd_pr__pfet_01v8_lvt w=10 l=6
 * CHARGE, BOOST AND DISCHARGE
 XN1_1 X ENBD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35
 XN1_2 X ENBD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35

@@ -21,7 +21,12 @@ def test_only_the_header_changes():
     assert crossed(DECK, "ss", 1.26, 27).splitlines()[4:] == DECK.splitlines()[4:]
 
 
-@pytest.mark.parametrize("deck", [DECK.replace(".temp -40\n", ""), DECK + ".param vdd=1.2\n", DECK.replace("* run at", "* ran at")])
-def test_a_deck_without_exactly_one_header_line_fails(deck):
+def test_every_copy_of_the_supply_is_moved():
+    deck = crossed(DECK + ".endc\n.param vdd=1.14\n", "ss", 1.26, 85)
+    assert deck.count(".param vdd=1.26\n") == 2 and "1.14" not in deck.split("(crossing)")[1]
+
+
+@pytest.mark.parametrize("deck", [DECK.replace(".temp -40\n", ""), DECK.replace(".param vdd=1.14\n", ""), DECK.replace("* run at", "* ran at")])
+def test_a_deck_without_a_header_line_fails(deck):
     with pytest.raises(CrossingError):
         crossed(deck, "ss", 1.14, 85)

@@ -8,8 +8,8 @@ import shutil
 import subprocess
 import sys
 
-TEMP = re.compile(r"^\.temp\s+\S+\s*$", re.MULTILINE)
-VDD = re.compile(r"^\.param vdd=\S+\s*$", re.MULTILINE)
+TEMP = re.compile(r"^\.temp[ \t]+\S+[ \t]*$", re.MULTILINE)
+VDD = re.compile(r"^\.param vdd=\S+[ \t]*$", re.MULTILINE)
 TITLE = re.compile(r"^\* run at .*$", re.MULTILINE)
 
 
@@ -19,9 +19,10 @@ class CrossingError(RuntimeError):
 
 def crossed(deck: str, process: str, vdd: float, temp: float) -> str:
     """A deck that signoff wrote for one corner, moved to another supply and temperature."""
+    # signoff writes its parameters twice, ahead of the netlist and after the control section
     for pattern, what in ((TEMP, ".temp"), (VDD, ".param vdd"), (TITLE, "title")):
-        if len(pattern.findall(deck)) != 1:
-            raise CrossingError(f"the deck holds {len(pattern.findall(deck))} {what} lines, not one")
+        if not pattern.findall(deck):
+            raise CrossingError(f"the deck holds no {what} line")
     deck = TEMP.sub(f".temp {temp:g}", deck)
     deck = VDD.sub(f".param vdd={vdd:g}", deck)
     return TITLE.sub(f"* run at {process}, {vdd:g} V, {temp:g} C (crossing)", deck)

@@ -35,7 +35,7 @@ RELEASE_STAGES = 4  # inverters from HOLDB to the gate that raises TRACKD
 # Boost capacitor: pfet_01v8_lvt in accumulation, gate on the top plate CT, source, drain and well
 # on X. The well's junction then loads X, which IN drives while boosting, and not the boosted CT.
 BOOST_FINGER = (10.0, 6.0)  # W, L
-BOOST_FINGERS = 40
+BOOST_FINGERS = 48
 DELAY_LENGTH = 1.0  # of the inverters that hold X at VSS
 BOOTSTRAP = {
     # name: (kind, drain, gate, source, body, width per finger, fingers[, length])

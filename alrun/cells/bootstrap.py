@@ -15,7 +15,7 @@ L = 0.35  # gate length of every entry that gives none
 # DEVICE SIZES
 # width of one finger in um, number of fingers, and the gate length in um where it is not L
 SIZES = {
-    "XC": (10.0, 40, 6.0),  # boost capacitor
+    "XC": (10.0, 48, 6.0),  # boost capacitor
     "XN1": (5.0, 2),
     "XP2": (5.0, 2),
     "XP3": (5.0, 1),
