@@ -45,8 +45,16 @@ Findings
      - high
      - Input path of 10 Ohm or less at tt mid-rail, boosted-node ratio of at
        least 0.9, HD2 budget of -66 dBc at ss_cold at the top of the range.
-     - Not built yet: the ``tracking`` bench at every corner, ``fft`` at ss_cold
-       and the crossings (sampling-network and characterisation steps).
+     - The ``tracking`` bench (``benches/tracking.sp``) on the extracted
+       ``bootstrap``, ``top_switch``, ``sar10_switches`` and ``sar10_dac``
+       prints HD2 at every corner, and a project goal holds it to -66 dBc.
+       The ``sampling`` bench gives the input path at tt and mid-rail, and the
+       ``tracking`` and ``bootstrap`` benches give the boost ratio in steady
+       tracking and in the first tracking phase from a discharged capacitor.
+       Figures, commands and the commit are in README (Sampling network and
+       switches), and the tracking bench at two crossings is in
+       ``doc/crossings.rst``. Not built yet: ``fft`` at ss_cold and the
+       crossings of the other benches.
    * - DR-3
      - Injecting the step-1 error by moving VCM drops the comparator reference
        to 0.366 V at -200 LSB. The comparator then makes no decision in 100 ns
@@ -72,8 +80,12 @@ Findings
      - medium
      - The carry and step1 benches find each transition by bisection before
        measuring the codes around it.
-     - Not built yet: the ``carry`` bench and the test that it uses the found
-       transition (benches step).
+     - The ``settling`` bench prints the top plate less VCM at the first
+       comparison with the input at half the reference, which is the charge
+       that the top-plate switch (120 um, about 25 Ohm) leaves: see README
+       (Sampling network and switches) for the figures. Not built yet: the
+       ``carry`` bench and the test that it uses the found transition
+       (benches step).
    * - DR-6
      - A ``met4`` grid over the top plates crosses every bottom-plate channel,
        so coupling follows wire count (up to 1.4 LSB at the step-2 carries).

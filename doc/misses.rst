@@ -37,3 +37,28 @@ Weaknesses found by runs, with no test of their own:
      - The drawn layout is judged only by signoff's drc and lvs, which no test
        of ours runs. The sizing tool rounds the reset pfet to whole microns and
        chose 4 um, so the signed-off cell is not affected.
+   * - ``alrun.checks.guard``
+     - A pfet whose own n-well is a separate, floating island inside the well
+       of an n+ ring on VDD passes, because the check asks only that the pfet
+       lies in some n-well and inside an n+ ring (found by a helper while
+       drawing ``bootstrap``).
+     - Not written as a case yet. No generator of ours draws a nested well.
+   * - ``alrun.checks.guard``
+     - A ring is named only by text on li1 or met1 that reaches it through
+       tap, licon and mcon. A ring tied to its net through met2 or above and
+       labelled there counts as unlabelled (found by two helpers).
+     - It fails safe (an unlabelled ring fails the check), so the generators
+       label every ring on met1.
+   * - ``alrun.primitives.mos``
+     - ``finger_row`` joins a net that is both a gate and a source or drain
+       with a strap at one fixed x left of the row. Two such nets in one row
+       would be shorted with no error (found by a helper while drawing
+       ``sar10_switches``).
+     - No generator of ours has two such nets in a row. LVS of the cell
+       would fail on it.
+   * - ``alrun.primitives.mos``
+     - Bars at a 0.40 um pitch leave 0.14 um between them, so a via2 landing
+       (0.28 um of met2) on a middle bar with other-net bars on both sides
+       breaks met2 spacing (found by two helpers).
+     - The ``bootstrap`` and ``sar10_switches`` generators check for room
+       before each landing, and drc of every cell passes.

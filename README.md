@@ -45,6 +45,9 @@ specification that is not met and every part that is not built yet.
 | `abba_pair` | `nfet_01v8_lvt` pair in ABBA order, 4 fingers of 2 um / 0.35 um a side, a dummy at each end, p+ ring | drc, lvs, pex |
 | `nmos_mirror` | 1:4 `nfet_01v8_lvt` mirror, fingers of 2 um / 1 um, diode device in the middle, dummies, p+ ring tied to the sources | drc, lvs, pex |
 | `sar_comparator` | strong-arm latch comparator with inverter buffers and a NOR SR latch, ABBA input pair of 20 um fingers between the halves of its tail, `nfet_01v8_lvt` capacitors on PA and PB, seven guard rings, the two halves drawn as mirror images | drc, lvs, pex |
+| `bootstrap` | bootstrap circuit of one boosted gate line, 48 fingers of `pfet_01v8_lvt` 10 um / 6 um as the boost capacitor in accumulation (gate on CT, well on X), 77.54 x 61.85 um | drc, lvs, pex |
+| `top_switch` | top-plate switch, 24 fingers of `nfet_01v8_lvt` 5 um / 0.35 um in a p+ ring, 17.32 x 8.63 um | drc, lvs, pex |
+| `sar10_switches` | row of 22 three-way bottom-plate switches in the order of the DAC pins, with their break-before-make drivers and the shared HOLD and TRACKD logic at the left end, 152.47 x 77.02 um | drc, lvs, pex |
 
 The unrouted `sar10_array` (bottom plates only labelled) is still drawn by
 `alrun.cells.dac` as a fast case for the centroid tests, but `make all` no
@@ -369,6 +372,216 @@ decision at ss_cold to 3.27 ns, past the 3.1 ns goal. Both entries stand on
 `signoff/pending` with these figures. The design is not made noisier to
 catch the fault.
 
+## Sampling network and switches
+
+The array samples on its bottom plates. While SAMPLE is high, `top_switch`
+holds the top plate at VCM, and while TRACK is high every bottom plate follows
+VIN through its input switch in `sar10_switches`. SAMPLE falls first and fixes
+the charge on the top plate. TRACK falls 6.25 ns later, the input switches open,
+and the drivers of the row set the first pattern (every subtractor group and SU
+on VREF, every adder group and AU on VSS). Each gate line of the sampling
+network is driven by its own instance of `bootstrap`, at VIN + VDD for the
+input switches and at VCM + VDD for the top-plate switch, so that every device
+sees about VDD from gate to channel.
+
+The benches use this timing, counted from the rise of TRACK. The SAR logic
+model will keep to it.
+
+| event | time |
+|---|---|
+| first pattern restored by the logic, top plate still floating | -12.5 ns (start of the spare cycle) |
+| SAMPLE rises | -6.25 ns |
+| TRACK rises; TRACKD follows once every pattern device has let go | 0 |
+| SAMPLE falls (sampling instant) | 31.25 ns |
+| TRACK falls; the first pattern is set after the delay chain | 37.5 ns |
+| CLKC rises for comparison 1 | 50 ns |
+| group k moves for comparison k | 50 + (k - 1.5) x 12.5 ns |
+
+### Bootstrap
+
+| port | meaning |
+|---|---|
+| IN | input whose level the gate line rides on (VIN or VCM) |
+| EN | boosts while high (TRACKD or SAMPLE) |
+| BOOT | gate line, IN + VDD x ratio while EN is high, VSS while it is low |
+| VDD, VSS | supply and ground |
+
+In the hold phase XN1 ties the bottom plate X of the boost capacitor to VSS,
+XP2 charges its top plate CT to VDD, and XN8 with the cascode XN9 holds BOOT
+at VSS. When EN rises, XN6 pulls node P to X, XP3 joins CT to BOOT, and once
+BOOT is up XN4 ties X to IN and XN5 holds P at X. The capacitor is 48 fingers
+of `pfet_01v8_lvt` 10 um / 6 um in accumulation, with its
+gate on CT and its well on X, so that the well's 0.3 pF junction loads X,
+which IN drives, and not the boosted node. XP2 and XP3 stand in their own
+well on CT. Three details come from runs of the bootstrap bench:
+
+- XN1 lets go of X only after two 1 um long inverters, once BOOT has started
+  to rise. Released together with EN, X floated to -0.3 V at a low input
+  before XN4 could tie it to IN.
+- XP3 is one 5 um finger, so BOOT rises over about 2 ns. With 20 um the
+  bottom plates jumped to VIN faster than the top-plate switch could hold the
+  top plate, which then swung past both rails.
+- The input bootstrap takes TRACKD from the row, not TRACK, because the
+  pattern devices must have let go before the input switches close.
+
+### Bottom-plate switches
+
+| port | meaning |
+|---|---|
+| A2 to A11, S2 to S11, AU, SU | bottom plates, at the top edge in the order of the DAC pins |
+| ADD2 to ADD11, SUB2 to SUB11 | group k to VREF while high, to VSS while low, during the hold phase |
+| TRACK | bottom plates follow VIN while high |
+| TRACKD | out: TRACK, raised only after every pattern device has let go, for the input bootstrap |
+| VIN, BOOT | input and the boosted gate line of the input switches |
+| VREF, VDD, VSS | reference, supply and ground |
+
+Every group has an input nfet on BOOT, a VREF pfet and a VSS nfet, sized per
+unit of the group and at least 0.42 um wide, in fingers of at most 5 um.
+`tools/switches_schematic.py` writes the schematics of all three cells (`make
+schematics`), and the size tables of both generators are tested against it.
+
+| device | width per unit | A3 (172 units) | what sets it |
+|---|---|---|---|
+| input nfet | 0.35 um | 60.2 um | 7.6 Ohm for all 22 input devices at tt and mid-rail |
+| VREF pfet | 0.3 um | 51.6 um | slew of a full-reference step at ss_cold, extracted |
+| VSS nfet | 0.2 um | 34.4 um | the same |
+
+The drivers break before they make. The pfet of a group turns on only while
+the gate of its nfet is low, and the nfet only while the gate of its pfet is
+high. HOLD, the NOR of TRACK and TRACK delayed by four inverters, enables
+every driver. The first pattern moves half of the plates up and half down at
+once. If one side closes first, the other side's plates float and follow the
+top plate, which then swings past a rail. In the first schematic runs the VSS
+side led by 0.76 ns, the top plate fell to -0.52 V, the top-plate switch
+conducted, and the tracking HD2 was -49.6 dBc at tt. HOLDB is therefore
+driven one weak stage after HOLD0 and HOLD one small and one strong stage
+after it, which brought the two sides within 33 ps of each other on the
+schematic at tt.
+
+### Benches
+
+Every bench is a deck on the netlists that signoff extracts from
+`bootstrap`, `top_switch`, `sar10_switches` and `sar10_dac`, at tt, ss_cold and
+ff_hot, with the timing above at 5 MS/s.
+
+- `benches/tracking.sp` converts 64 conversions of a -1 dBFS sine at 31/64
+  of 5 MS/s after two of warm-up, with every bottom plate at the first pattern
+  through the hold phase. `benches/tracking.py` reads the settled top plate
+  just before each conversion starts and prints `hd2_dbc` and `hd3_dbc` from
+  `alrun.measure.spectrum`, the least gate drive of the input switches over
+  VDD at the end of tracking (`boost_ratio`) and that of the top-plate switch
+  (`top_boost_ratio`). The deck prints the power that both bootstrap circuits
+  draw from their own VDD source (`bootstrap_uw`). The project goal holds
+  HD2 to -66 dBc at every corner.
+- `benches/bootstrap.sp` ramps every supply from 0 V, rests in the hold phase
+  for one conversion, and then converts three times with the input at the top,
+  bottom and top of the -1 dBFS range. Each conversion ends with its bottom
+  plates near the input, as a finished search leaves them. It prints the gate
+  drive of the first tracking phase (`first_ratio`), and
+  `benches/bootstrap.py` reads every node of the run and prints the margin of
+  the largest gate-oxide voltage of any transistor against VDD
+  (`oxide_margin_mv`, and `oxide_bootstrap_margin_mv` for the two bootstrap
+  circuits alone), from `alrun.measure.oxide`. |Vgs| and |Vgd| always count.
+  |Vgb| counts only while an nfet's gate is not above both its drain and its
+  source (a pfet's not below), because a channel, or the depletion under a
+  gate near its ends, lies between gate and body otherwise. The boosted
+  switches reach 2.1 to 2.3 V from gate to body while they conduct
+  (`gate_body_screened_v`).
+- `benches/sampling.sp` joins all 22 bottom plates, draws 1 mA through the
+  input switches at the gate drive the bootstrap delivers after 40 ns of
+  tracking, and prints the resistance at the bottom, middle and top of the
+  range (`ron_low_ohm`, `ron_ohm`, `ron_high_ohm`). It compares the middle one
+  with 1/gm of one 5 um finger in saturation at the same drive, scaled to the
+  358.7 um of all input devices (`ron_ratio`), and prints omega delta-tau / 4
+  with tau the resistance times the 20.45 pF of the array
+  (`hd2_hand_dbc`). `make check-hd2-hand` holds the tt tracking HD2 within a
+  factor of 2 of it.
+- `benches/settling.sp` runs one conversion with the input at half the
+  reference and decisions that alternate from a one, so that adder groups go
+  up and subtractor groups go down, and again with every phase ten times
+  longer. `benches/settling.py` prints the top-plate error at each comparison
+  against the long run in LSB of the array, the first pattern's
+  (`settle_first_lsb`, goal 10 LSB), the worst of comparisons 2 to 5
+  (`settle_coarse_lsb`) and of 6 to 11 (`settle_fine_lsb`, goal 0.25 LSB),
+  comparison 6's alone, and the top plate less VCM at the first comparison
+  (`top_offset_lsb`), which is the charge the top-plate switch leaves. It
+  also fits the tail of A6's rise and compares it with the resistance of the
+  group-6 VREF pfet, which the deck measures at full drive, times the group's
+  capacitance in series with the rest of the array (`tau6_ratio`).
+
+### Figures
+
+From `signoff run signoff/sar10.toml -v` at commit 5d5f79f, on the extracted
+cells. The goals are our own: HD2 at most -66 dBc, boost ratio at least 0.9,
+input path at most 10 Ohm at tt, 10 LSB for the first pattern and 0.25 LSB for
+comparisons 6 to 11.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| tracking HD2 | -73.4 dBc | -72.8 dBc | -72.5 dBc |
+| tracking HD3 | -95.9 dBc | -93.2 dBc | -89.5 dBc |
+| boost ratio, input switches (least of 64) | 0.937 | 0.943 | 0.920 |
+| boost ratio, top-plate switch | 0.976 | 0.978 | 0.969 |
+| boost ratio, first tracking phase from 0 V | 0.937 | 0.942 | 0.919 |
+| both bootstrap circuits at 5 MS/s | 15.3 uW | 12.7 uW | 19.9 uW |
+| first pattern at comparison 1 | 0.002 LSB | 0.044 LSB | 0.014 LSB |
+| worst of comparisons 2 to 5 | 0.029 LSB | 0.280 LSB | 0.029 LSB |
+| worst of comparisons 6 to 11 | 0.006 LSB | 0.072 LSB | 0.023 LSB |
+| comparison 6 | 0.001 LSB | 0.059 LSB | 0.021 LSB |
+| top plate less VCM at comparison 1 | -5.68 LSB | -5.24 LSB | -5.98 LSB |
+| oxide margin against VDD | -474 mV | -504 mV | -475 mV |
+| oxide margin, bootstrap devices alone | -180 mV | -230 mV | -174 mV |
+
+- The input path is 7.63 Ohm at tt and mid-rail, 6.56 Ohm at the bottom and
+  8.76 Ohm at the top of the range. 1/gm of a finger in saturation at the
+  same drive, scaled to the whole width, gives 10.09 Ohm (ratio 0.76), and
+  omega delta-tau / 4 gives -75.3 dBc against the -73.4 dBc of the tracking
+  bench (`make check-hd2-hand`).
+- The fitted tail of A6 has a time constant of 0.73 ns at tt against 0.45 ns
+  from the group-6 pfet's resistance (ratio 1.63; 1.74 and 1.59 at ss_cold and
+  ff_hot). The pfet starts the step in saturation, so its resistance at full
+  drive and small drain voltage is the low end.
+- The boost capacitor has 2880 um2 of gate in 48 fingers, in a cell of
+  77.5 x 61.9 um. The two bootstrap circuits draw 15.3 uW at tt, about 5 %
+  of the 300 uW row.
+- A 1 ns step limit on the tracking deck moved HD2 by 0.3 dB from a 200 ps
+  limit on the first schematic (-49.84 against -49.58 dBc at tt), at a
+  quarter of the time. The tracking bench takes about 7.4 CPU-minutes a
+  corner, the settling bench 1.3, and the bootstrap and sampling benches
+  under one each (CPU time of the ngspice processes of the run above,
+  sampled every 10 s).
+
+The crossings of the tracking bench are in `doc/crossings.rst`. At ff,
+1.14 V and 85 C the boost ratio of the 40-finger capacitor was 0.893, so the
+capacitor went to 48 fingers, which gives 0.910 there.
+
+### Gate oxide
+
+The bootstrap bench finds every gate oxide of the sampling network at most
+VDD except in three places, and the goal on `oxide_margin_mv` is not met. It
+stands on `signoff/pending` as `unmet:goal:oxide_margin`, because signoff takes
+no pending row for a goal.
+
+- When the first pattern is set, the VREF side closes 0.7 ns ahead of the VSS
+  side on the extracted row (0.03 ns on the schematic, where HOLD and HOLDB
+  carry no wiring). The adder plates float up with the top plate, which
+  reaches 1.64 V at tt, and the top-plate switch's drain then stands 1.7 V
+  off its grounded gate. A lead of the VSS side would be worse: the top plate
+  would fall below VSS, the top-plate switch would conduct, and the sample
+  would lose charge, as in the schematic run that gave -49.6 dBc of HD2.
+- The first inverters of the TRACK delay chain kick 0.46 V past VDD when the
+  bench's TRACK rises in 50 ps, through their own gate-drain capacitance.
+- The bootstrap's delay inverters (XEP, XDP) and its P node reach 1.34 to
+  1.43 V at the edges of EN.
+
+Three attempts brought the figure from the first schematic's -693 mV to
+-474 mV at tt: holding X at VSS until BOOT has risen, aligning HOLD and HOLDB
+so that the two sides of the first pattern close together, and raising TRACKD
+only after the pattern devices let go, with a slower gate line. What is left
+needs a first pattern whose two sides close together on the extracted row at
+every corner, or one that closes the VREF side by design and bounds the top
+plate's rise, and edges from the logic model in place of the bench's.
+
 ## Checks
 
 `python -m alrun.checks.centroid GDS CELL --bits N --jumps J` judges the
@@ -376,7 +589,10 @@ centroid of every weight group on a drawn array (`make check-centroid` runs it
 on `cdac_example` and `sar10_dac`). `python -m alrun.checks.guard GDS CELL` finds every MOS gate
 of a drawn cell and passes it only inside a closed p+ ring on VSS (nfet) or n+
 ring in nwell on VDD (pfet), the net read from the labels connected to the ring
-(`make check-guard` runs it on the four transistor cells and `sar_comparator`).
+(`make check-guard` runs it on the four transistor cells, `sar_comparator`,
+`top_switch` and `sar10_switches`). `--wells CT,X` also accepts n+ rings on
+the named nets, for wells that are not on VDD, and `make check-guard` runs
+`bootstrap` so.
 `python -m alrun.checks.shield GDS CELL` extracts the nets of a cell from its
 labels and passes it when every shape of the `TOP` net outside its capm lies
 under met5 of the VSS net (`make check-shield`). `python -m
@@ -389,8 +605,12 @@ report, `alrun.route.overlap`, which counts facing area layer pair by layer
 pair with every shape in between as a screen, and the area capacitance of the
 kit's Magic tech file. Sidewall and fringe capacitance are not in it. `make
 checks` runs all four, and CI runs it after the build. CI also runs `make
-check-coupling-extracted`, `make check-weights`, `make check-noise-hand` and
-`make check-goal-fault` after signoff, on what signoff extracted and ran. `python -m alrun.checks.weights NETLIST
+check-coupling-extracted`, `make check-weights`, `make check-noise-hand`,
+`make check-hd2-hand` and `make check-goal-fault` after signoff, on what
+signoff extracted and ran. `python -m alrun.checks.hd2_hand TRACKING SAMPLING`
+compares the `hd2_dbc` of one tracking run with the `hd2_hand_dbc` of the
+sampling run at the same corner and fails outside a factor of 2 in amplitude
+(`make check-hd2-hand` reads the tt runs). `python -m alrun.checks.weights NETLIST
 WEIGHTS --bits N --jumps J` compares the weights that the linearity bench wrote
 with the hand sum of the extracted capacitors described above, and fails a
 group more than 0.01 units away. `python -m alrun.checks.noise_hand LOG`
@@ -426,6 +646,10 @@ tracked in `doc/design_review.rst`.
 | `benches/noise.py` | `noise.noise_uv`, `noise.decision_ns` | 2000 comparisons of the extracted `sar_comparator` with `trrandom` sources sized from the transient gm, and a probability-of-one fit (see Comparator) |
 | `benches/offset.py` | `offset.offset_mv` | one noiseless staircase from -20 to +20 mV in each mismatch sample |
 | `benches/kickback.sp` | `kickback.kick_uv` | disturbance of both inputs over one comparison, 21.4 pF on INP and 1 kOhm to VCM on INN |
+| `benches/tracking.sp`, `benches/tracking.py` | `tracking.hd2_dbc`, `tracking.hd3_dbc`, `tracking.boost_ratio`, `tracking.bootstrap_uw` | 64 coherent samples of the top plate through the extracted sampling network and array (see Sampling network and switches) |
+| `benches/bootstrap.sp`, `benches/bootstrap.py` | `bootstrap.first_ratio`, `bootstrap.oxide_margin_mv` | start from discharged boost capacitors and three conversions at the ends of the range, with the gate-oxide voltage of every transistor |
+| `benches/sampling.sp` | `sampling.ron_ohm`, `sampling.ron_ratio`, `sampling.hd2_hand_dbc` | resistance of all input switches at the delivered drive, at three inputs |
+| `benches/settling.sp`, `benches/settling.py` | `settling.settle_first_lsb`, `settling.settle_fine_lsb`, `settling.top_offset_lsb`, `settling.tau6_ratio` | one conversion at 5 MS/s against the same with every phase ten times longer |
 | `benches/mirror.sp` | `mirror.ratio_error_pct` | 10 uA into the diode of `nmos_mirror` with the output held at half the supply, and the error of the output current against 4 times the input |
 
 The mirror figure is a printed row (`mirror_ratio_error`) with an unbounded goal
