@@ -1,6 +1,9 @@
+from collections import Counter
+
 import klayout.db as kdb
 
 from alrun import tech
+from tests.test_mos import region
 
 
 def draw(top, name, *boxes):
@@ -20,3 +23,14 @@ def write_top(tmp_path, *parts, name="case"):
     path = tmp_path / f"{name}.gds"
     layout.write(str(path))
     return path
+
+
+def drawn_gates(layout, cell):
+    """Count of the drawn gates of a flat or hierarchical cell, as (kind, w, l): count."""
+    nwell = region(layout, cell, "nwell")
+    found = Counter()
+    for polygon in (region(layout, cell, "poly") & region(layout, cell, "diff")).merged().each():
+        kind = "nfet" if (kdb.Region(polygon) & nwell).is_empty() else "pfet"
+        box = polygon.bbox().to_dtype(layout.dbu)
+        found[(kind, round(box.height(), 3), round(box.width(), 3))] += 1
+    return found

@@ -8,6 +8,7 @@ import pytest
 from alrun import tech
 from alrun.cells.bootstrap import PFETS, SIZES, TOP_SWITCH, Size, bootstrap, top_switch
 from alrun.spice import joined_lines
+from tests.drawing import drawn_gates
 from tests.test_mos import fresh_layout, region
 from tests.test_sar_comparator_layout import port_texts
 
@@ -42,14 +43,6 @@ def schematic_devices(name):
     return devices
 
 
-def drawn_gates(layout, cell):
-    nwell = region(layout, cell, "nwell")
-    found = Counter()
-    for polygon in (region(layout, cell, "poly") & region(layout, cell, "diff")).merged().each():
-        kind = "nfet" if (kdb.Region(polygon) & nwell).is_empty() else "pfet"
-        box = polygon.bbox().to_dtype(layout.dbu)
-        found[(kind, round(box.height(), 3), round(box.width(), 3))] += 1
-    return found
 
 
 def kind_of(name):

@@ -8,6 +8,7 @@ import pytest
 from alrun import tech
 from alrun.cells.comparator import SIZES, Size, sar_comparator
 from alrun.spice import joined_lines
+from tests.drawing import drawn_gates
 from tests.test_mos import fresh_layout, region
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -56,13 +57,7 @@ def test_gates_match_the_size_table(built):
     pair = Size(*SIZES["XIA"])
     expected[("nfet", pair.w, pair.l)] += 2  # end dummies of the ABBA pair
 
-    nwell = region(layout, cell, "nwell")
-    found = Counter()
-    for polygon in (region(layout, cell, "poly") & region(layout, cell, "diff")).merged().each():
-        kind = "nfet" if (kdb.Region(polygon) & nwell).is_empty() else "pfet"
-        box = polygon.bbox().to_dtype(layout.dbu)
-        found[(kind, round(box.height(), 3), round(box.width(), 3))] += 1
-    assert found == expected
+    assert drawn_gates(layout, cell) == expected
 
 
 def test_schematic_has_the_sizes_of_the_table():

@@ -9,6 +9,7 @@ import pytest
 from alrun.cells import switches
 from alrun.cells.switches import ROW, SIZES, check_sizes, control, sar10_switches, units
 from alrun.spice import joined_lines, subckt_ports
+from tests.drawing import drawn_gates
 from tests.test_mos import fresh_layout, region
 from tests.test_sar_comparator_layout import port_texts
 
@@ -124,13 +125,7 @@ def test_gates_match_the_schematic(built):
     expected = Counter()
     for fingers in schematic_devices().values():
         expected.update(fingers)
-    nwell = region(layout, cell, "nwell")
-    found = Counter()
-    for polygon in (region(layout, cell, "poly") & region(layout, cell, "diff")).merged().each():
-        kind = "nfet" if (kdb.Region(polygon) & nwell).is_empty() else "pfet"
-        box = polygon.bbox().to_dtype(layout.dbu)
-        found[(kind, round(box.height(), 3), round(box.width(), 3))] += 1
-    assert found == expected
+    assert drawn_gates(layout, cell) == expected
 
 
 def test_cells_follow_the_floorplan(built):

@@ -1,16 +1,14 @@
 from __future__ import annotations
 
 from dataclasses import dataclass, field
-from typing import NamedTuple
 
 import klayout.db as kdb
 
 from alrun import tech
+from alrun.cells.sizes import L, Size, read_table
 from alrun.draw import cut_positions, draw_box, draw_text, label, layer_index, square
 from alrun.primitives.guard import CLEARANCE, CORNER_MARGIN, TAP, Ring, guard_ring, tie_to_ring
 from alrun.primitives.mos import GATE_BAR_OFFSET, MET1_STRIP, SD, VIA_REACH, Device, finger_row
-
-L = 0.35  # gate length of every entry that gives none
 
 # DEVICE SIZES
 # width of one finger in um, number of fingers, and the gate length in um where it is not L
@@ -35,11 +33,6 @@ SIZES = {
 PFETS = ("XC", "XP2", "XP3", "XP7", "XIP", "XDP", "XEP")
 TOP_SWITCH = (5.0, 24)  # XS
 
-
-class Size(NamedTuple):
-    w: float
-    fingers: int
-    l: float = L
 
 
 # Each pair shares one diffusion, joined at a region of the net they have in common.
@@ -86,18 +79,7 @@ VDD_ROWS = ("xp7", "xip", "xdp", "xep")  # right to left in the VDD well
 
 
 def check_sizes(sizes: dict[str, tuple]) -> dict[str, Size]:
-    missing = sorted(set(SIZES) - set(sizes))
-    unknown = sorted(set(sizes) - set(SIZES))
-    if missing or unknown:
-        raise ValueError(f"device table: missing {missing or 'none'}, unknown {unknown or 'none'}")
-    table = {}
-    for name, entry in sizes.items():
-        if len(entry) not in (2, 3):
-            raise ValueError(f"{name}: {entry} is not (width per finger, fingers) or (width per finger, fingers, length)")
-        fingers = entry[1]
-        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-            raise ValueError(f"{name}: {fingers!r} fingers is not a whole number of at least 1")
-        table[name] = Size(*entry)
+    table = read_table(sizes, SIZES)
     for a, b in SHARED:
         if (table[a].w, table[a].l) != (table[b].w, table[b].l):
             raise ValueError(f"{a} {tuple(sizes[a])} and {b} {tuple(sizes[b])} differ in W or L, but they share one diffusion")

@@ -1,17 +1,15 @@
 from __future__ import annotations
 
 from dataclasses import dataclass
-from typing import NamedTuple
 
 import klayout.db as kdb
 
 from alrun import tech
+from alrun.cells.sizes import L, Size, read_table
 from alrun.draw import draw_box, label, layer_index, square
 from alrun.primitives.guard import CLEARANCE, TAP, Ring, guard_ring, tie_to_ring
 from alrun.primitives.mos import Device, finger_row
 from alrun.primitives.pair import abba_pair
-
-L = 0.35  # gate length of every entry that gives none
 
 # DEVICE SIZES
 # width of one finger in um, number of fingers, and the gate length in um where it is not L
@@ -43,11 +41,6 @@ SIZES = {
     "XLBM": (0.5, 2),
 }
 
-
-class Size(NamedTuple):
-    w: float
-    fingers: int
-    l: float = L
 
 
 # One cell draws both devices of a pair, mirrored for the A half, so their sizes must agree.
@@ -93,18 +86,7 @@ PAD_HEIGHT = VIA2.size + 2 * VIA2.below
 
 
 def check_sizes(sizes: dict[str, tuple]) -> dict[str, Size]:
-    missing = sorted(set(SIZES) - set(sizes))
-    unknown = sorted(set(sizes) - set(SIZES))
-    if missing or unknown:
-        raise ValueError(f"device table: missing {missing or 'none'}, unknown {unknown or 'none'}")
-    table = {}
-    for name, entry in sizes.items():
-        if len(entry) not in (2, 3):
-            raise ValueError(f"{name}: {entry} is not (width per finger, fingers) or (width per finger, fingers, length)")
-        fingers = entry[1]
-        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-            raise ValueError(f"{name}: {fingers!r} fingers is not a whole number of at least 1")
-        table[name] = Size(*entry)
+    table = read_table(sizes, SIZES)
     for a, b in MATCHED:
         if table[a] != table[b]:
             raise ValueError(f"{a} {tuple(sizes[a])} and {b} {tuple(sizes[b])} differ: the A and B halves are drawn as mirror images")
