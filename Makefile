@@ -10,7 +10,7 @@ SOURCES := $(shell find alrun -name '*.py')
 SAR10_JUMPS := 512,142,172,79,57,30,16,8,4,2,1
 EXAMPLE_JUMPS := 8,3,2,1,1
 
-.PHONY: all gds setup test signoff demo bench-linearity bench-noise bench-offset checks check-centroid check-guard check-shield check-coupling check-coupling-extracted check-weights check-noise-hand check-hd2-hand check-goal-fault route-report schematics clean
+.PHONY: all gds setup test signoff demo bench-linearity bench-noise bench-offset post-tracking post-bootstrap post-settling checks check-centroid check-guard check-shield check-coupling check-coupling-extracted check-weights check-noise-hand check-hd2-hand check-goal-fault route-report schematics clean
 
 all: gds
 
@@ -83,6 +83,16 @@ bench-noise:
 
 bench-offset:
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/offset.py
+
+# post scripts of the sampling-network decks, run by signoff in the run's folder after each deck
+post-tracking:
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/tracking.py
+
+post-bootstrap:
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/bootstrap.py
+
+post-settling:
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/settling.py
 
 route-report: setup
 	$(PYTHON) -m alrun.route

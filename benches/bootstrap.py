@@ -5,9 +5,7 @@ import os
 import pathlib
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-
-from alrun.measure.oxide import OxideError, deck_instances, read_raw, transistors, worst_stress  # noqa: E402
+from alrun.measure.oxide import OxideError, deck_instances, read_raw, transistors, worst_stress
 
 CELLS = ["bootstrap", "top_switch", "sar10_switches"]
 

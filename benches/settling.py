@@ -6,10 +6,8 @@ import pathlib
 import re
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-
-from alrun.measure.settling import SettlingError, Timing, settling, time_constant  # noqa: E402
-from alrun.measure.spectrum import SpectrumError, read_wrdata  # noqa: E402
+from alrun.measure.settling import SettlingError, Timing, settling, time_constant
+from alrun.measure.spectrum import SpectrumError, read_wrdata
 
 # TIMING OF benches/settling.sp
 TIMING = Timing(release=50e-9 + 37.5e-9, cycle=12.5e-9, stretch=10.0, steps=11)

@@ -7,9 +7,7 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-
-from alrun.measure.spectrum import SpectrumError, harmonics_dbc, read_wrdata, value_at  # noqa: E402
+from alrun.measure.spectrum import SpectrumError, harmonics_dbc, read_wrdata, value_at
 
 # TIMING OF benches/tracking.sp
 FS = 5e6
