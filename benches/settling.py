@@ -1,11 +1,11 @@
 from __future__ import annotations
 
 import math
-import os
 import pathlib
 import re
 import sys
 
+from alrun.measure.post import run_post
 from alrun.measure.settling import SettlingError, Timing, settling, time_constant
 from alrun.measure.spectrum import SpectrumError, read_wrdata
 
@@ -57,19 +57,7 @@ def figures(workdir: pathlib.Path, vdd: float) -> dict[str, float]:
 
 
 def main() -> int:
-    workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not math.isfinite(vdd):
-        print("settling: SIGNOFF_VDD is needed", file=sys.stderr)
-        return 2
-    try:
-        values = figures(workdir, vdd)
-    except (SettlingError, SpectrumError) as error:
-        print(f"settling: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return run_post("settling", figures, (SettlingError, SpectrumError))
 
 
 if __name__ == "__main__":

@@ -1,12 +1,11 @@
 from __future__ import annotations
 
-import math
-import os
 import pathlib
 import sys
 
 import numpy as np
 
+from alrun.measure.post import run_post
 from alrun.measure.spectrum import SpectrumError, harmonics_dbc, read_wrdata, value_at
 
 # TIMING OF benches/tracking.sp
@@ -55,19 +54,7 @@ def figures(workdir: pathlib.Path, vdd: float) -> dict[str, float]:
 
 
 def main() -> int:
-    workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not math.isfinite(vdd):
-        print("tracking: SIGNOFF_VDD is needed", file=sys.stderr)
-        return 2
-    try:
-        values = figures(workdir, vdd)
-    except SpectrumError as error:
-        print(f"tracking: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return run_post("tracking", figures, (SpectrumError,))
 
 
 if __name__ == "__main__":
