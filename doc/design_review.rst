@@ -142,7 +142,13 @@ Findings
        of its line. The ``offset`` bench
        takes about 7 s a sample, 5 CPU-minutes for 40 samples against 4. Both
        lines are over the plan and wait for the table to be changed at a
-       review. The other simulation benches are not built yet.
+       review. The benches of the sampling network take about 28
+       CPU-minutes in all: the ``tracking`` bench 7.2 to 7.5 a corner on the
+       extracted cells, ``settling`` about 1.3, ``bootstrap`` 0.7 and
+       ``sampling`` 0.5 (ngspice CPU time sampled every 10 s during
+       ``signoff run signoff/sar10.toml -v``, commit 5d5f79f). The plan's
+       table has no line for them. The fft, carry and step1 benches are not
+       built yet.
 
 Primitives
 ----------
