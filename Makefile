@@ -12,7 +12,7 @@ EXAMPLE_JUMPS := 8,3,2,1,1
 
 .PHONY: all gds setup test signoff demo bench-linearity bench-noise bench-offset post-tracking post-bootstrap post-settling checks check-centroid check-guard check-shield check-coupling check-coupling-extracted check-weights check-noise-hand check-hd2-hand check-goal-fault route-report schematics clean
 
-all: gds
+all: gds build/sar_logic.vvp
 
 # SET-UP
 $(VENV)/.installed: pyproject.toml
@@ -28,6 +28,12 @@ gds: $(GDS)
 
 build/gds/%.gds: $(SOURCES)
 	$(PYTHON) -m alrun.build build/gds $*
+
+# LOGIC MODEL
+# compiled for d_cosim in the benches (sim_args names this file)
+build/sar_logic.vvp: rtl/sar_logic.v
+	mkdir -p build
+	iverilog -g2012 -o $@ $<
 
 # CHECKS
 test: setup

@@ -28,6 +28,7 @@ The project needs these tools on the PATH, with the sky130A kit in `$PDK_ROOT`:
 | ngspice | the unit-capacitor test and every bench |
 | Magic, Netgen, KLayout | called by `signoff` for DRC, LVS and extraction |
 | make, patch | the build, and the faults that `signoff` plants in a copy |
+| Icarus Verilog (iverilog, vvp) | the SAR logic model, its testbench, and ngspice's `d_cosim` through `ivlng` |
 
 `signoff run signoff/sar10.toml` ends with its verdict. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing is
