@@ -63,7 +63,13 @@ Findings
      - The SAR logic model injects through the DAC (A3, A7, A8, A9 or S3, S7,
        S8, S9 in step 1 only). VCM never moves, and the inputs are placed
        relative to the measured b(1) transition.
-     - Not built yet: the ``step1`` bench (benches step).
+     - ``rtl/sar_logic.v`` injects through A3, A7, A8 and A9 (``inject_up``)
+       or S3, S7, S8 and S9 (``inject_down``) in step 1 only, and takes them
+       back at the step-2 update. VCM is a fixed source in every deck. The
+       Icarus testbench checks the patterns of 256 decision sequences with
+       each injection, and ``tools/sar_patterns.py`` checks that step 1 then
+       holds ref(1) plus or minus 200 units on VREF. Not built yet: the
+       ``step1`` bench (benches step).
    * - DR-4
      - The fft transient has no device noise, so a bench reading 57.5 dB can
        hide a converter near 55.3 dB at ss_cold.
@@ -85,7 +91,11 @@ Findings
        that the top-plate switch (120 um, about 25 Ohm) leaves: see README
        (Sampling network and switches) for the figures. Not built yet: the
        ``carry`` bench and the test that it uses the found transition
-       (benches step).
+       (benches step). ``benches/conversions.py`` already finds the b(1)
+       transition of the schematic core by bisection to 1/16 LSB and places
+       its inputs relative to it (see ``doc/conversions.rst``), and
+       ``tests/test_conversions_bench.py`` checks the bisection on a model
+       converter.
    * - DR-6
      - A ``met4`` grid over the top plates crosses every bottom-plate channel,
        so coupling follows wire count (up to 1.4 LSB at the step-2 carries).

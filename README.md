@@ -15,7 +15,8 @@ Two commands set up everything on a fresh machine and do the work:
 
 Both create a virtual environment in `.venv` and install the Python packages
 that alrun imports today, klayout, numpy and pytest, from PyPI.
-`make all` only draws the layouts into `build/gds/`, and `make signoff` runs the
+`make all` only draws the layouts into `build/gds/` and compiles the SAR logic
+model into `build/sar_logic.vvp`, and `make signoff` runs the
 sign-off alone.
 
 ## Tools
@@ -582,6 +583,43 @@ only after the pattern devices let go, with a slower gate line. What is left
 needs a first pattern whose two sides close together on the extracted row at
 every corner, or one that closes the VREF side by design and bounds the top
 plate's rise, and edges from the logic model in place of the bench's.
+
+## SAR logic model
+
+`rtl/sar_logic.v` is a synchronous model of the binary-split switching
+sequence for the 11 steps. It is not part of the core. The benches run it in
+ngspice through `d_cosim` with Icarus Verilog (`simulation="ivlng"`), and
+`make` compiles it into `build/sar_logic.vvp`, the file that `sim_args` names.
+
+| port | direction | meaning |
+|---|---|---|
+| clk | in | 12.5 ns cycle at 5 MS/s, 16 cycles a conversion |
+| above | in | decision, high when the input is above the reference (OUTN of `sar_comparator`, because the top plate then lies below VCM) |
+| inject_up, inject_down | in | step 1 only: A3, A7, A8 and A9 to VREF (+200 LSB), or S3, S7, S8 and S9 to VSS (-200 LSB) |
+| track, sample, clkc | out | the timing of the sampling network and the comparator (see Sampling network and switches) |
+| add[11:2], sub[11:2] | out | group k to VREF while high |
+| code[9:0], ready | out | the code of the last conversion, and a half-cycle strobe when it is new |
+
+The model rests in the hold phase. Each conversion starts with the spare
+cycle, in which the rising edge restores the first pattern (and adds the
+injected groups), and SAMPLE rises at the falling edge. TRACK rises with the
+next cycle and falls three cycles later. CLKC is the clock in cycles 4 to 14.
+At the falling edge of comparison k the model takes b(k) and sets ADD and SUB
+of group k + 1 to it. After comparison 1 it also takes the injected groups back
+to the first pattern. After comparison 11 it sets the code, the sum of b(i)
+w(i), and prints it with `$display` for the benches to read. VCM never moves.
+
+`tests/sar_logic_tb.v` is an Icarus testbench. It drives every one of the 2048
+decision sequences, and one in eight of them again with each injection, from
+`tests/cases/sar_logic_patterns.txt`. It compares ADD and SUB at the start of
+every comparison, and the code at the end of every conversion. It also checks
+the edges of TRACK, SAMPLE and CLKC against the rise of TRACK.
+`tools/sar_patterns.py` writes the pattern file from `alrun.sar.search` and
+checks every pattern's units on VREF against ref(k), plus or minus 200 in
+step 1 with an injection. `tests/test_sar_logic.py` (in `make test`) runs the
+testbench and keeps the committed file equal to the script's output. It also
+runs changed copies, which must fail: a wrong ADD, SUB or code in the file,
+and a model whose TRACK, SAMPLE or CLKC is a cycle off.
 
 ## Checks
 
