@@ -56,15 +56,12 @@ Input codes are in LSB of the 1024 full scale (VREF = VDD):
      - 289.9 uW (130.7, 16.9, 161.9, -19.6)
 
 - The b(1) transition sits 8 to 15 LSB below mid-scale, as DR-5 foresaw. The
-  charge of the top-plate switch alone gives -5.2 to -6.0 LSB in the settling
-  bench. The rest comes with the comparator and its kickback, which the
-  settling bench does not have.
-- The VCM source takes in current (the negative entry). The comparator's
-  kickback and the top-plate switch return charge to it.
+  settling bench, which has no comparator, gives -5.2 to -6.0 LSB for the
+  charge of the top-plate switch alone. The rest has not been split further.
+- The VCM source takes in current (the negative entry).
 - At ff_hot the core draws 289.9 uW, close to the 300 uW of the power row,
-  most of it the VDD side (the comparator and the switch drivers) and VREF.
-  The row will be judged by the fft bench. These runs hold every input for
-  a conversion, so they switch more of the array than a sine near Nyquist
-  would.
-- Each run of two conversions takes about 80 s of CPU, so one corner takes
-  about 20 CPU-minutes: 13 bisection runs and one run of five conversions.
+  most of it from VREF (161.9 uW) and VDD (130.7 uW). The row will be judged
+  by the fft bench.
+- Each corner took about 22 minutes of wall time, with the three corners and
+  two CI runs sharing the machine: 13 bisection runs of two conversions and
+  one run of five.
