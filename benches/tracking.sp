@@ -40,9 +40,9 @@ CTOP TOP 0 50f
 
 .control
 set num_threads=1
-* A 1 ns step limit moved a settled sample by 27 uV from a 50 ps limit on the schematic at tt,
-* and HD2 by 0.3 dB from a 200 ps limit, at a quarter of the time.
-tran 5p 13.2u 0 1n
+* A 2 ns step limit gives HD2 within 0.1 dB of a 1 ns limit on the extracted cells at tt, in
+* 56 % of the time. HD3 below -90 dBc moves by a few dB with the limit.
+tran 5p 13.2u 0 2n
 meas tran bootstrap_current avg i(vddb) from=0.4u to=13.2u
 let bootstrap_uw = -1e6 * bootstrap_current * v(vdd)[0]
 print bootstrap_uw

@@ -153,10 +153,12 @@ Findings
        takes about 7 s a sample, 5 CPU-minutes for 40 samples against 4. Both
        lines are over the plan and wait for the table to be changed at a
        review. The benches of the sampling network take about 28
-       CPU-minutes in all: the ``tracking`` bench 7.2 to 7.5 a corner on the
-       extracted cells, ``settling`` about 1.3, ``bootstrap`` 0.7 and
-       ``sampling`` 0.5 (ngspice CPU time sampled every 10 s during
-       ``signoff run signoff/sar10.toml -v``, commit 5d5f79f). The plan's
+       CPU-minutes in all at commit 5d5f79f: the ``tracking`` bench 7.2 to 7.5
+       a corner on the extracted cells, ``settling`` about 1.3,
+       ``bootstrap`` 0.7 and ``sampling`` 0.5 (ngspice CPU time sampled
+       every 10 s during ``signoff run signoff/sar10.toml -v``). A 2 ns step
+       limit then cut the tracking bench to 4.0 CPU-minutes at tt with HD2
+       within 0.1 dB (README, Sampling network and switches). The plan's
        table has no line for them. The fft, carry and step1 benches are not
        built yet.
 
