@@ -16,7 +16,7 @@ PERIOD = 200e-9  # one conversion at 5 MS/s
 CYCLE = 12.5e-9
 CELLS = ("sar10_dac", "bootstrap", "top_switch", "sar10_switches", "sar_comparator")
 CORNERS = {"tt": ("tt", 1.2, 27), "ss_cold": ("ss", 1.14, -40), "ff_hot": ("ff", 1.26, 85)}
-MODELS = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 # BISECTION
 # b(1) is searched for within WINDOW LSB of mid-scale, down to a sixteenth of an LSB

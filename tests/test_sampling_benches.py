@@ -46,3 +46,15 @@ def test_the_tracking_samples_are_read_before_the_next_top_plate_closes():
     assert reads[-1] < starts[-1] + 1 / tracking.FS - 6.25e-9  # the next SAMPLE rise
     stop = re.search(r"^tran \S+ (\S+)u ", (ROOT / "benches/tracking.sp").read_text(), re.MULTILINE)
     assert reads[-1] <= float(stop.group(1)) * 1e-6 + 1e-15
+
+
+def test_the_oxide_post_script_needs_its_deck_and_cells(tmp_path, monkeypatch):
+    import bootstrap
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert bootstrap.main() == 1  # no deck
+    (tmp_path / "run.sp").write_text("title\nXBI VIN EN BOOT VDD VSS bootstrap\n")
+    assert bootstrap.main() == 1  # no cells.spice
+    (tmp_path / "cells.spice").write_text(".subckt bootstrap IN EN BOOT VDD VSS\n.ends\n")
+    assert bootstrap.main() == 1  # no top_switch or sar10_switches in the deck

@@ -42,7 +42,6 @@ SIZES = {
 }
 
 
-
 # One cell draws both devices of a pair, mirrored for the A half, so their sizes must agree.
 MATCHED = (
     ("XIA", "XIB"),
