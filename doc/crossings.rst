@@ -56,4 +56,6 @@ gave a boost ratio of 0.893 (HD2 -69.3 dBc), so the capacitor was mended to 48
 fingers. The ss, 1.14 V, 85 C crossing gave 0.922 and -68.5 dBc then.
 
 Not run yet: the crossings of the other benches and the passive corners
-(``unbuilt:crossing:*`` in ``signoff/pending``).
+(``unbuilt:crossing:*`` in ``signoff/pending``). The locked pending list has
+no row for ss, 1.14 V, 85 C, so the other benches at that crossing are listed
+as not run here only.
