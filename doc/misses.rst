@@ -18,6 +18,25 @@ forgotten.
      - A4 sums to +half a pitch in x and S4 to -half a pitch. After the swap
        they sum to -half and +half, both inside the half-pitch limit of an odd
        group. Any rule that allows an odd group half a pitch has this blind spot.
+   * - ``tests/test_guard_check.py::test_pfet_in_a_floating_well_island_fails``
+     - A pfet whose own n-well is a separate, floating island inside the
+       frame-shaped well of an n+ ring on VDD passes (found by a helper while
+       drawing ``bootstrap``).
+     - The check asks only that the pfet lies in some n-well and inside a
+       labelled n+ ring, not that its well reaches the ring. No generator of
+       ours draws a well apart from its ring.
+   * - ``tests/test_guard_check.py::test_ring_labelled_on_met2_passes``
+     - A ring tied through via to met2 and labelled there counts as
+       unlabelled (found by two helpers).
+     - The check follows a ring's net only through tap, licon, li1, mcon and
+       met1. It fails safe, so the generators label every ring on met1.
+   * - ``tests/test_mos.py::test_two_joined_nets_in_one_row_stay_apart``
+     - ``finger_row`` with two nets that are each a gate and a source or drain
+       (gates A and B, regions A, X and B) joins both with a met2 strap at the
+       same x left of the row, so A and B share one met2 polygon with no error
+       (found by a helper while drawing ``sar10_switches``).
+     - No generator of ours has two such nets in a row. LVS of the cell would
+       fail on it.
 
 Weaknesses found by runs, with no test of their own:
 
@@ -37,25 +56,6 @@ Weaknesses found by runs, with no test of their own:
      - The drawn layout is judged only by signoff's drc and lvs, which no test
        of ours runs. The sizing tool rounds the reset pfet to whole microns and
        chose 4 um, so the signed-off cell is not affected.
-   * - ``alrun.checks.guard``
-     - A pfet whose own n-well is a separate, floating island inside the well
-       of an n+ ring on VDD passes, because the check asks only that the pfet
-       lies in some n-well and inside an n+ ring (found by a helper while
-       drawing ``bootstrap``).
-     - Not written as a case yet. No generator of ours draws a nested well.
-   * - ``alrun.checks.guard``
-     - A ring is named only by text on li1 or met1 that reaches it through
-       tap, licon and mcon. A ring tied to its net through met2 or above and
-       labelled there counts as unlabelled (found by two helpers).
-     - It fails safe (an unlabelled ring fails the check), so the generators
-       label every ring on met1.
-   * - ``alrun.primitives.mos``
-     - ``finger_row`` joins a net that is both a gate and a source or drain
-       with a strap at one fixed x left of the row. Two such nets in one row
-       would be shorted with no error (found by a helper while drawing
-       ``sar10_switches``).
-     - No generator of ours has two such nets in a row. LVS of the cell
-       would fail on it.
    * - ``alrun.primitives.mos``
      - Bars at a 0.40 um pitch leave 0.14 um between them, so a via2 landing
        (0.28 um of met2) on a middle bar with other-net bars on both sides

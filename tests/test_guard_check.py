@@ -261,3 +261,28 @@ def test_wells_option_reaches_the_check(tmp_path, capsys):
     path = write_top(tmp_path, lambda top: (mos(top, "pfet"), ring(top, "n+", label="CT")))
     assert main([str(path), "guard_case", "--wells", "CT"]) == 0
     assert main([str(path), "guard_case"]) != 0
+
+
+# LISTED MISSES (doc/misses.rst)
+@pytest.mark.xfail(strict=True, reason="listed miss: a pfet in its own floating well inside an n+ ring on VDD passes")
+def test_pfet_in_a_floating_well_island_fails(tmp_path):
+    # The ring's well is a frame, so the pfet's own well (drawn by mos) is a separate island that
+    # nothing ties to VDD.
+    path = write_top(tmp_path, lambda top: (ring(top, "n+", half=2.5, open_well=True), mos(top, "pfet")))
+    report = check_layout(path, "guard_case")
+    assert report.devices[0].kind == "pfet"
+    assert report.failures
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a ring labelled on met2 through a via counts as unlabelled")
+def test_ring_labelled_on_met2_passes(tmp_path):
+    def met2_label(top):
+        mos(top, "nfet")
+        ring(top, "p+", label=None)
+        draw(top, "via", (-0.075, -1.925, 0.075, -1.775))
+        draw(top, "met2", (-0.3, -2.0, 0.3, -1.7))
+        info = tech.LAYERS["met2.pin"]
+        top.shapes(top.layout().layer(info.layer, info.datatype)).insert(kdb.DText("VSS", 0.0, -1.85))
+
+    report = check_layout(write_top(tmp_path, met2_label), "guard_case")
+    assert report.lines()[-1] == "GUARD PASS", "\n".join(report.lines())

@@ -112,3 +112,29 @@ def test_mirror_ratio_that_cannot_be_symmetric_is_refused():
 def test_narrow_device_with_gates_on_both_sides_is_refused():
     with pytest.raises(ValueError, match="too narrow"):
         finger_row(fresh_layout(), "row", "nfet", 0.5, 0.35, ["A", "B"], ["S", "D", "E"], "both")
+
+
+# LISTED MISS (doc/misses.rst)
+@pytest.mark.xfail(strict=True, reason="listed miss: two nets that are each a gate and a source/drain share one strap x and are shorted")
+def test_two_joined_nets_in_one_row_stay_apart():
+    layout = fresh_layout()
+    try:
+        device = finger_row(layout, "row", "nfet", 1.0, 0.35, ["A", "B"], ["A", "X", "B"])
+    except ValueError:
+        return  # refusing the row is as good as drawing it apart
+    bars = {net: kdb.Region() for net in ("A", "B")}
+    for net in bars:
+        for bar in device.bars[net]:
+            bars[net].insert(bar.to_itype(layout.dbu))
+    for polygon in region(layout, device.cell, "met2").merged().each():
+        shape = kdb.Region(polygon)
+        assert (shape & bars["A"]).is_empty() or (shape & bars["B"]).is_empty(), "A and B share a met2 polygon"
+
+
+def test_one_joined_net_in_a_row_keeps_the_others_apart():
+    layout = fresh_layout()
+    device = finger_row(layout, "row", "nfet", 1.0, 0.35, ["A", "C"], ["A", "X", "B"])
+    met2 = region(layout, device.cell, "met2").merged()
+    for polygon in met2.each():
+        touched = {net for net in device.bars if any(not (kdb.Region(polygon) & kdb.Region(b.to_itype(layout.dbu))).is_empty() for b in device.bars[net])}
+        assert len(touched) <= 1, touched
