@@ -1,8 +1,10 @@
-from collections import Counter
+import re
+from collections import Counter, defaultdict
 
 import klayout.db as kdb
 
 from alrun import tech
+from alrun.spice import joined_lines
 from tests.test_mos import region
 
 
@@ -34,3 +36,16 @@ def drawn_gates(layout, cell):
         box = polygon.bbox().to_dtype(layout.dbu)
         found[(kind, round(box.height(), 3), round(box.width(), 3))] += 1
     return found
+
+
+def schematic_devices(path, suffix=r"_\d+$"):
+    """Fingers of every device of a SPICE schematic, as name without the finger suffix: [(kind, w, l)]."""
+    devices = defaultdict(list)
+    for _, line in joined_lines(path.read_text()):
+        fields = line.split()
+        if not fields or not fields[0].startswith("X"):
+            continue
+        values = dict(field.split("=") for field in fields if "=" in field)
+        kind = "pfet" if "pfet" in fields[5] else "nfet"
+        devices[re.sub(suffix, "", fields[0])].append((kind, float(values["w"]), float(values["l"])))
+    return devices

@@ -1,14 +1,12 @@
 import pathlib
-import re
-from collections import Counter, defaultdict
+from collections import Counter
 
 import klayout.db as kdb
 import pytest
 
 from alrun import tech
 from alrun.cells.bootstrap import PFETS, SIZES, TOP_SWITCH, Size, bootstrap, top_switch
-from alrun.spice import joined_lines
-from tests.drawing import drawn_gates
+from tests.drawing import drawn_gates, schematic_devices
 from tests.test_mos import fresh_layout, region
 from tests.test_sar_comparator_layout import port_texts
 
@@ -28,21 +26,6 @@ def built():
         layout = fresh_layout()
         cells[generator.__name__] = (layout, generator(layout))
     return cells
-
-
-def schematic_devices(name):
-    """Fingers of every device of a committed schematic, as name: [(kind, w, l)]."""
-    devices = defaultdict(list)
-    for _, line in joined_lines((ROOT / "cells" / f"{name}.spice").read_text()):
-        fields = line.split()
-        if not fields or not fields[0].startswith("X"):
-            continue
-        values = dict(field.split("=") for field in fields if "=" in field)
-        kind = "pfet" if "pfet" in fields[5] else "nfet"
-        devices[re.sub(r"_\d+$", "", fields[0])].append((kind, float(values["w"]), float(values["l"])))
-    return devices
-
-
 
 
 def kind_of(name):
@@ -89,14 +72,14 @@ def test_every_port_is_labelled_once_on_metal(built, name):
 
 
 def test_size_table_matches_the_schematic():
-    devices = schematic_devices("bootstrap")
+    devices = schematic_devices(ROOT / "cells" / "bootstrap.spice")
     assert set(devices) == set(SIZES)
     for name, fingers in devices.items():
         size = Size(*SIZES[name])
         assert set(fingers) == {(kind_of(name), size.w, size.l)}, name
         assert len(fingers) == size.fingers, name
     w, count = TOP_SWITCH
-    assert schematic_devices("top_switch") == {"XS": [("nfet", w, 0.35)] * count}
+    assert schematic_devices(ROOT / "cells" / "top_switch.spice") == {"XS": [("nfet", w, 0.35)] * count}
 
 
 def test_gates_match_the_size_table(built):

@@ -1,14 +1,12 @@
 import pathlib
-import re
-from collections import Counter, defaultdict
+from collections import Counter
 
 import klayout.db as kdb
 import pytest
 
 from alrun import tech
 from alrun.cells.comparator import SIZES, Size, sar_comparator
-from alrun.spice import joined_lines
-from tests.drawing import drawn_gates
+from tests.drawing import drawn_gates, schematic_devices
 from tests.test_mos import fresh_layout, region
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -61,14 +59,7 @@ def test_gates_match_the_size_table(built):
 
 
 def test_schematic_has_the_sizes_of_the_table():
-    devices = defaultdict(list)
-    for _, line in joined_lines((ROOT / "cells" / "sar_comparator.spice").read_text()):
-        fields = line.split()
-        if not fields or not fields[0].startswith("X"):
-            continue
-        values = dict(field.split("=") for field in fields if "=" in field)
-        kind = "pfet" if "pfet" in fields[5] else "nfet"
-        devices[re.sub(r"\d+$", "", fields[0])].append((kind, float(values["w"]), float(values["l"])))
+    devices = schematic_devices(ROOT / "cells" / "sar_comparator.spice", suffix=r"\d+$")
     assert set(devices) == set(SIZES)
     for name, fingers in devices.items():
         size = Size(*SIZES[name])

@@ -1,6 +1,5 @@
 import importlib.util
 import pathlib
-import re
 from collections import Counter
 
 import klayout.db as kdb
@@ -8,8 +7,8 @@ import pytest
 
 from alrun.cells import switches
 from alrun.cells.switches import ROW, SIZES, check_sizes, control, sar10_switches, units
-from alrun.spice import joined_lines, subckt_ports
-from tests.drawing import drawn_gates
+from alrun.spice import subckt_ports
+from tests.drawing import drawn_gates, schematic_devices
 from tests.test_mos import fresh_layout, region
 from tests.test_sar_comparator_layout import port_texts
 
@@ -30,20 +29,6 @@ def tool():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
-
-
-def schematic_devices():
-    """(kind, w, l) and finger count of every device of the schematic, by name without the finger suffix."""
-    devices = {}
-    for _, line in joined_lines(SCHEMATIC.read_text()):
-        fields = line.split()
-        if not fields or not fields[0].startswith("X"):
-            continue
-        values = dict(field.split("=") for field in fields if "=" in field)
-        kind = "pfet" if "pfet" in fields[5] else "nfet"
-        name = re.sub(r"_\d+$", "", fields[0])
-        devices.setdefault(name, []).append((kind, float(values["w"]), float(values["l"])))
-    return devices
 
 
 def table_devices():
@@ -113,7 +98,7 @@ def test_size_table_follows_the_schematic_tool(tool):
 
 
 def test_schematic_has_the_sizes_of_the_tables():
-    found = schematic_devices()
+    found = schematic_devices(SCHEMATIC)
     expected = table_devices()
     assert set(found) == set(expected)
     for name, (kind, w, l, fingers) in expected.items():
@@ -123,7 +108,7 @@ def test_schematic_has_the_sizes_of_the_tables():
 def test_gates_match_the_schematic(built):
     layout, cell = built
     expected = Counter()
-    for fingers in schematic_devices().values():
+    for fingers in schematic_devices(SCHEMATIC).values():
         expected.update(fingers)
     assert drawn_gates(layout, cell) == expected
 
