@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import os
 import pathlib
 import re
 import subprocess
@@ -9,6 +10,12 @@ ERROR_LINE = re.compile(r"\s*(error|Error|ERROR)\b")
 
 class SpiceError(RuntimeError):
     pass
+
+
+def kit_library() -> pathlib.Path:
+    """The kit's combined model library under PDK_ROOT."""
+    root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
 def joined_lines(text: str) -> list[tuple[int, str]]:

@@ -1,13 +1,12 @@
 from __future__ import annotations
 
 import argparse
-import os
 import pathlib
 import re
 import sys
 
 from alrun.sar.search import SAR10_JUMPS, search
-from alrun.spice import SpiceError, run_ngspice
+from alrun.spice import SpiceError, kit_library, run_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PLAN = search(10, SAR10_JUMPS)
@@ -16,7 +15,6 @@ PERIOD = 200e-9  # one conversion at 5 MS/s
 CYCLE = 12.5e-9
 CELLS = ("sar10_dac", "bootstrap", "top_switch", "sar10_switches", "sar_comparator")
 CORNERS = {"tt": ("tt", 1.2, 27), "ss_cold": ("ss", 1.14, -40), "ff_hot": ("ff", 1.26, 85)}
-MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 # BISECTION
 # b(1) is searched for within WINDOW LSB of mid-scale, down to a sixteenth of an LSB
@@ -50,7 +48,7 @@ def deck(inputs: list[float], corner: str, logic: pathlib.Path) -> str:
     stop = len(values) * PERIOD + 12.5e-9
     lines = [
         "sar10 core schematic: conversions of DC inputs with the SAR logic model",
-        f".lib {MODELS} {process}",
+        f".lib {kit_library()} {process}",
         f".temp {temp}",
         f".param vdd={vdd}",
         *[f".include {ROOT / 'cells' / (cell + '.spice')}" for cell in CELLS],

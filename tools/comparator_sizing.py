@@ -2,13 +2,12 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import pathlib
 import sys
 import tempfile
 from dataclasses import dataclass
 
-from alrun.spice import DRAIN_NOISE_CONTROL, DRAIN_NOISE_OUTPUT, SpiceError, run_ngspice
+from alrun.spice import DRAIN_NOISE_CONTROL, DRAIN_NOISE_OUTPUT, SpiceError, kit_library, run_ngspice
 
 BOLTZMANN = 1.380649e-23
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
@@ -120,11 +119,6 @@ class Point:
         """Integration capacitance on each P node for the target, from 4kT gamma / (gain gm/Id C Vth)."""
         thermal = 4 * BOLTZMANN * (self.temp + 273.15)
         return thermal * self.gamma / (INTEGRATION_GAIN * TARGET**2 * self.gm_over_id * self.vth)
-
-
-def kit_library() -> pathlib.Path:
-    root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    return root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
 def characterise(corner: str, workdir: pathlib.Path) -> Point:
