@@ -41,7 +41,7 @@ CTOP TOP 0 50f
 .control
 set num_threads=1
 * A 2 ns step limit gives HD2 within 0.1 dB of a 1 ns limit on the extracted cells at tt, in
-* 56 % of the time. HD3 below -90 dBc moves by a few dB with the limit.
+* three quarters of the CPU time. HD3 below -90 dBc moves by a few dB with the limit.
 tran 5p 13.2u 0 2n
 meas tran bootstrap_current avg i(vddb) from=0.4u to=13.2u
 let bootstrap_uw = -1e6 * bootstrap_current * v(vdd)[0]

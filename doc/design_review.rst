@@ -156,10 +156,12 @@ Findings
        CPU-minutes in all at commit 5d5f79f: the ``tracking`` bench 7.2 to 7.5
        a corner on the extracted cells, ``settling`` about 1.3,
        ``bootstrap`` 0.7 and ``sampling`` 0.5 (ngspice CPU time sampled
-       every 10 s during ``signoff run signoff/sar10.toml -v``). A 2 ns step
-       limit then cut the tracking bench to 4.0 CPU-minutes at tt with HD2
-       within 0.1 dB (README, Sampling network and switches). The plan's
-       table has no line for them. The fft, carry and step1 benches are not
+       every 10 s during ``signoff run signoff/sar10.toml -v``). With the
+       2 ns step limit of today's deck, the tt tracking run takes 3.2
+       CPU-minutes against 4.3 at 1 ns, with HD2 within 0.1 dB, each pinned
+       to a core of its own (README, Sampling network and switches, run
+       folder of the CI run at 85af110). The plan's table has no line for
+       them. The fft, carry and step1 benches are not
        built yet.
 
 Primitives

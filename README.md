@@ -546,14 +546,16 @@ comparisons 6 to 11.
 - The boost capacitor has 2880 um2 of gate in 48 fingers, in a cell of
   77.5 x 61.9 um. The two bootstrap circuits draw 15.3 uW at tt, about 5 %
   of the 300 uW row.
-- The figures above come from a tracking deck with a 1 ns step limit, which
-  took about 7.4 CPU-minutes a corner (CPU time of the ngspice processes of
-  the run above, sampled every 10 s). The deck now has a 2 ns limit. On the
-  same tt netlists this gives HD2 of -73.33 dBc in 240 s of CPU, against
-  -73.40 dBc at 1 ns and -73.77 dBc at 4 ns (203 s). HD3 gives -100.7,
-  -95.9 and -92.6 dBc, so HD3 figures below -90 dBc carry a few dB of
-  numerical error. The settling bench takes about 1.3 CPU-minutes a corner,
-  and the bootstrap and sampling benches under one each.
+- The figures above come from a tracking deck with a 1 ns step limit. The
+  deck now has a 2 ns limit. The tt run folder of the CI run at commit
+  85af110 was run again with `ngspice -b run.sp` at 1, 2 and 4 ns, the three
+  at once, each pinned to a core of its own. HD2 came out at -73.40, -73.33 and -73.77 dBc in 258,
+  189 and 166 s of CPU. HD3 came out at -95.9, -100.7 and -92.6 dBc, so HD3
+  figures below -90 dBc carry a few dB of numerical error. In the run at
+  5d5f79f, with the whole sign-off sharing the machine, the tracking bench
+  took about 7.4 CPU-minutes a corner, the settling bench 1.3, and the
+  bootstrap and sampling benches under one each (CPU time of the ngspice
+  processes, sampled every 10 s).
 
 The crossings of the tracking bench are in `doc/crossings.rst`. At ff,
 1.14 V and 85 C the boost ratio of the 40-finger capacitor was 0.893, so the
