@@ -1,7 +1,7 @@
 import pytest
 
 from alrun.cells.dac import EXAMPLE_JUMPS, SAR10_JUMPS
-from alrun.primitives.capacitor import common_centroid
+from alrun.primitives.placement import common_centroid
 from alrun.sar import group_counts, search
 
 CENTRAL = {(1, 1), (-1, -1), (-1, 1), (1, -1)}

@@ -7,7 +7,7 @@ import klayout.db as kdb
 from alrun import tech
 from alrun.cells.sizes import L, Size, read_table
 from alrun.draw import cut_positions, draw_box, draw_text, label, layer_index, square
-from alrun.primitives.guard import CLEARANCE, CORNER_MARGIN, TAP, Ring, guard_ring, tie_to_ring
+from alrun.primitives.guard import CLEARANCE, CORNER_MARGIN, TAP, Ring, guard_ring, stripe_clearance, tap_stripe, tie_to_ring
 from alrun.primitives.mos import GATE_BAR_OFFSET, MET1_STRIP, SD, VIA_REACH, Device, finger_row
 
 # DEVICE SIZES
@@ -59,8 +59,6 @@ PAD_HEIGHT = VIA2.size + 2 * VIA2.below
 # Magic's LU.3 wants every p+ diffusion within 15 um of an n+ tap, so the capacitor's well gets a
 # tap stripe across it after every STRIPE_ROWS rows.
 STRIPE_ROWS = 2
-POLY_TAP_SPACE = 0.075  # poly.4 of the rule manual
-DIFF_TAP_SPACE = 0.27  # difftap.3
 
 # Channel between the row of small devices and the capacitor's well, from the bottom up. The nets
 # that come down from the capacitor take the upper tracks.
@@ -402,39 +400,6 @@ def _cap_rows(size: Size, band: float) -> tuple[int, int]:
     return best[1], best[2]
 
 
-def _stripe_clearance(layout: kdb.Layout, device: Device) -> tuple[float, float]:
-    """Room that a capacitor row needs between its origin and a tap stripe above it, and below it to a stripe."""
-    # layer of the row and its space to the stripe's tap, li and met1, implants counted from the tap
-    rules = (
-        ("met1", tech.SPACE["met1"]),
-        ("li1", tech.LI_SPACE),
-        ("poly", POLY_TAP_SPACE),
-        ("diff", DIFF_TAP_SPACE),
-        ("psdm", tech.IMPLANT_TAP_ENCLOSURE),
-        ("lvtn", 0.0),
-        ("npc", 0.0),
-    )
-    above = below = 0.0
-    for name, space in rules:
-        box = device.cell.dbbox_per_layer(layer_index(layout, name))
-        if not box.empty():
-            above = max(above, box.top + space)
-            below = max(below, space - box.bottom)
-    return tech.snap(above), tech.snap(below)
-
-
-def _tap_stripe(layout: kdb.Layout, cell: kdb.Cell, ring: Ring, y: float) -> None:
-    """n+ tap across the well from one side of its ring to the other, contacted up to met1."""
-    stripe = kdb.DBox(ring.inner.left - tech.GRID, y, ring.inner.right + tech.GRID, tech.snap(y + TAP))
-    for name in ("tap", "li1", "met1"):
-        draw_box(cell, layout, name, stripe)
-    draw_box(cell, layout, "nsdm", stripe.enlarged(0, tech.IMPLANT_TAP_ENCLOSURE))
-    middle = tech.snap(y + TAP / 2)
-    for name, size, space in (("licon", tech.LICON, tech.LICON_SPACE), ("mcon", tech.MCON, tech.MCON_SPACE)):
-        for x in cut_positions(ring.inner.left + CORNER_MARGIN, ring.inner.right - CORNER_MARGIN, size, space):
-            draw_box(cell, layout, name, square(x, middle, size))
-
-
 def _well_label(layout: kdb.Layout, cell: kdb.Cell, ring: Ring) -> None:
     """Name the ring's net in met1 text, with no pin, so that the net stays internal."""
     bottom = ring.sides[0]
@@ -504,7 +469,7 @@ def bootstrap(layout: kdb.Layout, sizes: dict[str, tuple] | None = None) -> kdb.
     # BOOST CAPACITOR
     grow = tech.NWELL_NTAP_ENCLOSURE
     well_bottom = max(y, switch_ring.outer.top + 2 * grow + NWELL_SPACE)
-    above, below = _stripe_clearance(layout, cap_device)
+    above, below = stripe_clearance(layout, cap_device.cell, "psdm")
     row_pitch = tech.snap(cap_device.box.height() + ROW_GAP)
     y = tech.snap(well_bottom + TAP + CLEARANCE - cap_device.box.bottom)
     stripes = []
@@ -523,7 +488,7 @@ def bootstrap(layout: kdb.Layout, sizes: dict[str, tuple] | None = None) -> kdb.
     well_ring = guard_ring(layout, cell, _union(r.extent() for r in cap_rows), "ntap", "X", labelled=False)
     _well_label(layout, cell, well_ring)
     for y in stripes:
-        _tap_stripe(layout, cell, well_ring, y)
+        tap_stripe(layout, cell, well_ring, y, "nsdm")
     for row in cap_rows:
         for side in ("left", "right"):
             tie_to_ring(layout, cell, row.bar("X"), well_ring, side)

@@ -1,22 +1,17 @@
 from __future__ import annotations
 
+import argparse
+import sys
+
 import klayout.db as kdb
 
 from alrun import tech
+from alrun.checks.nets import net_shapes
 from alrun.draw import layer_index, square
-from alrun.primitives.capacitor import (
-    VSS,
-    ArrayFrame,
-    Placement,
-    UnitGeometry,
-    common_centroid,
-    draw_array,
-    draw_box,
-    draw_text,
-    label,
-    unit_side,
-)
+from alrun.primitives.capacitor import VSS, ArrayFrame, UnitGeometry, draw_array, draw_box, draw_text, label, unit_side
+from alrun.primitives.placement import Placement, common_centroid
 from alrun.route import Blockage, Grid, Pin, Router, Routing
+from alrun.route.overlap import overlap_report
 from alrun.sar.search import SAR10_JUMPS, search
 
 EXAMPLE_JUMPS = (8, 3, 2, 1, 1)
@@ -255,3 +250,36 @@ GENERATORS = {
     "sar10_array": sar10_array,
     "sar10_dac": sar10_dac,
 }
+
+
+# ROUTE REPORT
+def report(all_pairs: bool = False) -> list[str]:
+    """The router's table of the sar10 DAC, then its overlap rows with the top plate (or every row)."""
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU
+    cell, routing = draw_sar10_dac(layout)
+    lines = [f"route: {line}" for line in routing.table()]
+
+    cell.flatten(True)
+    rows = overlap_report(net_shapes(layout, cell), layout.dbu)
+    lines.append("overlap: lower_net lower_layer upper_net upper_layer area_um2 coupling_fF")
+    for row in sorted(rows, key=lambda r: (r.lower_net, r.lower_layer, r.upper_net, r.upper_layer)):
+        if all_pairs or TOP in (row.lower_net, row.upper_net):
+            lines.append(f"overlap: {row.lower_net} {row.lower_layer} {row.upper_net} {row.upper_layer} {row.area_um2:.4f} {row.coupling_ff:.4f}")
+    return lines
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description="sar10 DAC: route its bottom plates and print the router's report")
+    parser.add_argument("--report", action="store_true", help="print the per-net table and the overlap rows with the top plate")
+    parser.add_argument("--all-pairs", action="store_true", help="print every overlap row, not only those with the top plate")
+    args = parser.parse_args(argv)
+    if not (args.report or args.all_pairs):
+        parser.error("nothing to print: give --report or --all-pairs")
+    for line in report(args.all_pairs):
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

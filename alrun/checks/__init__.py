@@ -10,8 +10,7 @@ class CheckError(Exception):
     """Input that a layout check cannot judge: a missing file, cell, layer, group or label."""
 
 
-def load_flat(gds: pathlib.Path, cell_name: str) -> tuple[kdb.Layout, kdb.Cell]:
-    """Read a GDS and flatten the named cell, so that every probe answers with a net of that cell."""
+def load(gds: pathlib.Path, cell_name: str) -> tuple[kdb.Layout, kdb.Cell]:
     if not gds.is_file():
         raise CheckError(f"layout {gds} not found")
     layout = kdb.Layout()
@@ -22,6 +21,12 @@ def load_flat(gds: pathlib.Path, cell_name: str) -> tuple[kdb.Layout, kdb.Cell]:
     cell = layout.cell(cell_name)
     if cell is None:
         raise CheckError(f"cell {cell_name} not in {gds}")
+    return layout, cell
+
+
+def load_flat(gds: pathlib.Path, cell_name: str) -> tuple[kdb.Layout, kdb.Cell]:
+    """Read a GDS and flatten the named cell, so that every probe answers with a net of that cell."""
+    layout, cell = load(gds, cell_name)
     cell.flatten(True)
     return layout, cell
 

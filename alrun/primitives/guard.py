@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from alrun import tech
-from alrun.draw import cut_positions, draw_box, label, square
+from alrun.draw import cut_positions, draw_box, label, layer_index, square
 
 TAP = tech.snap(tech.LICON + 2 * tech.LICON_DIFF_ENCLOSURE_END)  # tap, li and met1 width of the ring
 CLEARANCE = 0.4  # ring to the enclosed conductors, past difftap.3 and the implant rules
@@ -109,3 +109,43 @@ def tie_to_ring(layout: kdb.Layout, cell: kdb.Cell, bar: kdb.DBox, ring: Ring, s
     else:
         draw_box(cell, layout, "met2", kdb.DBox(tech.snap(x - reach), bar.bottom, bar.left + tech.GRID, bar.top))
     draw_box(cell, layout, "via", square(x, y, via.size))
+
+
+# TAP STRIPES
+POLY_TAP_SPACE = 0.075  # poly.4 of the rule manual
+DIFF_TAP_SPACE = 0.27  # difftap.3
+
+
+def stripe_clearance(layout: kdb.Layout, row: kdb.Cell, implant: str) -> tuple[float, float]:
+    """Room that a device row needs between its origin and a tap stripe above it, and below it to a stripe.
+
+    implant is the row's own select layer, which keeps its enclosure from the stripe's tap.
+    """
+    rules = (
+        ("met1", tech.SPACE["met1"]),
+        ("li1", tech.LI_SPACE),
+        ("poly", POLY_TAP_SPACE),
+        ("diff", DIFF_TAP_SPACE),
+        (implant, tech.IMPLANT_TAP_ENCLOSURE),
+        ("lvtn", 0.0),
+        ("npc", 0.0),
+    )
+    above = below = 0.0
+    for name, space in rules:
+        box = row.dbbox_per_layer(layer_index(layout, name))
+        if not box.empty():
+            above = max(above, box.top + space)
+            below = max(below, space - box.bottom)
+    return tech.snap(above), tech.snap(below)
+
+
+def tap_stripe(layout: kdb.Layout, cell: kdb.Cell, ring: Ring, y: float, implant: str) -> None:
+    """Tap across a ring from one side to the other, contacted up to met1, in psdm or nsdm."""
+    stripe = kdb.DBox(ring.inner.left - tech.GRID, y, ring.inner.right + tech.GRID, tech.snap(y + TAP))
+    for name in ("tap", "li1", "met1"):
+        draw_box(cell, layout, name, stripe)
+    draw_box(cell, layout, implant, stripe.enlarged(0, tech.IMPLANT_TAP_ENCLOSURE))
+    middle = tech.snap(y + TAP / 2)
+    for name, size, space in (("licon", tech.LICON, tech.LICON_SPACE), ("mcon", tech.MCON, tech.MCON_SPACE)):
+        for x in cut_positions(ring.inner.left + CORNER_MARGIN, ring.inner.right - CORNER_MARGIN, size, space):
+            draw_box(cell, layout, name, square(x, middle, size))
