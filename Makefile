@@ -2,15 +2,15 @@ VENV := .venv
 PYTHON := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 export PYTHONPATH := $(CURDIR)
 
-CELLS := cdac_example sar10_dac nfet_finger pfet_finger abba_pair nmos_mirror sar_comparator bootstrap top_switch sar10_switches
-RINGED := nfet_finger pfet_finger abba_pair nmos_mirror sar_comparator top_switch sar10_switches
+CELLS := cdac_example sar10_dac nfet_finger pfet_finger abba_pair nmos_mirror sar_comparator bootstrap top_switch sar10_switches vcm_decap sar10_core
+RINGED := nfet_finger pfet_finger abba_pair nmos_mirror sar_comparator top_switch sar10_switches vcm_decap
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find alrun -name '*.py')
 
 SAR10_JUMPS := 512,142,172,79,57,30,16,8,4,2,1
 EXAMPLE_JUMPS := 8,3,2,1,1
 
-.PHONY: all gds setup test signoff demo bench-linearity bench-noise bench-offset post-tracking post-bootstrap post-settling checks check-centroid check-guard check-shield check-coupling check-coupling-extracted check-weights check-noise-hand check-hd2-hand check-goal-fault route-report schematics clean
+.PHONY: all gds setup test signoff demo bench-linearity bench-noise bench-offset post-tracking post-bootstrap post-settling checks check-centroid check-guard check-shield check-coupling check-coupling-extracted check-weights check-noise-hand check-hd2-hand check-goal-fault route-report picture schematics clean
 
 all: gds build/sar_logic.vvp
 
@@ -29,6 +29,9 @@ gds: $(GDS)
 build/gds/%.gds: $(SOURCES)
 	$(PYTHON) -m alrun.build build/gds $*
 
+picture: build/gds/sar10_core.gds
+	$(PYTHON) tools/core_picture.py build/gds/sar10_core.gds doc/sar10_core.png
+
 # LOGIC MODEL
 # compiled for d_cosim in the benches (sim_args names this file)
 build/sar_logic.vvp: rtl/sar_logic.v
@@ -42,23 +45,30 @@ test: setup
 check-centroid: gds
 	$(PYTHON) -m alrun.checks.centroid build/gds/sar10_dac.gds sar10_dac --bits 10 --jumps $(SAR10_JUMPS)
 	$(PYTHON) -m alrun.checks.centroid build/gds/cdac_example.gds cdac_example --bits 4 --jumps $(EXAMPLE_JUMPS) --off-centre AU,SU
+	$(PYTHON) -m alrun.checks.centroid build/gds/sar10_core.gds sar10_core --bits 10 --jumps $(SAR10_JUMPS) --array sar10_dac
 
-# the boost capacitor's well is on X and the well of XP2 and XP3 on CT, both off VDD
+# the boost capacitor's well is on X and the well of XP2 and XP3 on CT, both off VDD; in the core
+# the bootstrap rings carry the bootstrap's own VDD label although their net is VDDB
 check-guard: gds
 	set -e; for cell in $(RINGED); do $(PYTHON) -m alrun.checks.guard build/gds/$$cell.gds $$cell; done
 	$(PYTHON) -m alrun.checks.guard build/gds/bootstrap.gds bootstrap --wells CT,X
+	$(PYTHON) -m alrun.checks.guard build/gds/sar10_core.gds sar10_core --wells CT,X
 
 check-shield: gds
 	$(PYTHON) -m alrun.checks.shield build/gds/sar10_dac.gds sar10_dac
+	$(PYTHON) -m alrun.checks.shield build/gds/sar10_core.gds sar10_core
 
 check-coupling: gds
 	$(PYTHON) -m alrun.checks.coupling build/gds/sar10_dac.gds sar10_dac --bits 10 --jumps $(SAR10_JUMPS)
+	$(PYTHON) -m alrun.checks.coupling build/gds/sar10_core.gds sar10_core --bits 10 --jumps $(SAR10_JUMPS)
 
 # reads the netlist that signoff extracts, so it runs after signoff
 check-coupling-extracted:
 	$(PYTHON) -m alrun.checks.coupling build/gds/sar10_dac.gds sar10_dac --bits 10 --jumps $(SAR10_JUMPS) --extracted build/signoff/sar10/netlists/sar10_dac.spice
+	$(PYTHON) -m alrun.checks.coupling build/gds/sar10_core.gds sar10_core --bits 10 --jumps $(SAR10_JUMPS) --extracted build/signoff/sar10/netlists/sar10_core.spice
 
-# compares the weights of the linearity bench at tt with a sum of the extracted capacitors, so it runs after signoff
+# compares the weights of the linearity bench on the core at tt with a sum of the DAC's extracted capacitors,
+# so it runs after signoff
 check-weights:
 	$(PYTHON) -m alrun.checks.weights build/signoff/sar10/netlists/sar10_dac.spice build/signoff/sar10/spec/linearity/tt/weights.csv --bits 10 --jumps $(SAR10_JUMPS)
 
@@ -101,7 +111,7 @@ post-settling:
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/settling.py
 
 route-report: setup
-	$(PYTHON) -m alrun.route
+	$(PYTHON) -m alrun.cells.dac --report
 
 signoff: all
 	signoff run signoff/sar10.toml
@@ -119,3 +129,5 @@ schematics:
 	$(PYTHON) tools/sar10_dac_schematic.py cells/sar10_dac.spice
 	$(PYTHON) tools/comparator_sizing.py cells/sar_comparator.spice
 	$(PYTHON) tools/switches_schematic.py cells
+	$(PYTHON) tools/decap_schematic.py cells/vcm_decap.spice
+	$(PYTHON) tools/core_schematic.py cells/sar10_core.spice

@@ -7,7 +7,7 @@ import sys
 import klayout.db as kdb
 
 from alrun import tech
-from alrun.cells import bootstrap, comparator, dac, switches, testcells
+from alrun.cells import bootstrap, comparator, core, dac, decap, switches, testcells
 
 GENERATORS = {
     **dac.GENERATORS,
@@ -15,6 +15,8 @@ GENERATORS = {
     **comparator.GENERATORS,
     **bootstrap.GENERATORS,
     **switches.GENERATORS,
+    **decap.GENERATORS,
+    **core.GENERATORS,
 }
 
 

@@ -5,7 +5,9 @@ import pytest
 
 from alrun.cells.dac import EXAMPLE_JUMPS, SAR10_JUMPS, cdac_example, example_placement, sar10_array, sar10_placement
 from alrun.checks import CheckError
+from alrun import tech
 from alrun.checks.centroid import Unit, check_layout, grid_pitch, judge, main
+from alrun.draw import layer_index
 
 SAR10 = dict(jumps=SAR10_JUMPS, n_bits=10)
 EXAMPLE = dict(jumps=EXAMPLE_JUMPS, n_bits=4)
@@ -254,3 +256,37 @@ def test_command_line_verdicts(write, capsys):
     assert "jump '14x' is not an integer" in capsys.readouterr().out
     assert main([str(good), "sar10_array", "--bits", "10", "--jumps", jumps, "--off-centre", "AU,"]) == 2
     assert "not a comma-separated list" in capsys.readouterr().out
+
+
+# ARRAY INSIDE A LARGER CELL
+def placed_example(path: pathlib.Path, copies: int = 1, stray: bool = True) -> pathlib.Path:
+    """The example array placed in a top cell, with a stray VSS-labelled MIM square to its right."""
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU
+    array = cdac_example(layout)
+    top = layout.create_cell("top")
+    box = array.dbbox()
+    for copy in range(copies):
+        top.insert(kdb.DCellInstArray(array.cell_index(), kdb.DTrans(kdb.DVector(0, copy * (box.height() + 20)))))
+    if stray:
+        square = kdb.DBox(box.right + 20, box.bottom, box.right + 24, box.bottom + 4)
+        top.shapes(layer_index(layout, "capm")).insert(square)
+        top.shapes(layer_index(layout, "met3")).insert(square.enlarged(0.5, 0.5))
+        top.shapes(layer_index(layout, "met3.label")).insert(kdb.DText("VSS", kdb.DTrans(square.center() - kdb.DPoint())))
+    layout.write(str(path))
+    return path
+
+
+def test_stray_mim_beside_the_array_is_left_out_only_with_array(tmp_path):
+    path = placed_example(tmp_path / "top.gds")
+    assert check_layout(path, "top", off_centre=("AU", "SU"), **EXAMPLE).failures
+    report = check_layout(path, "top", off_centre=("AU", "SU"), array="cdac_example", **EXAMPLE)
+    assert not report.failures
+
+
+def test_array_cell_not_placed_once_is_an_error(tmp_path):
+    path = placed_example(tmp_path / "two.gds", copies=2, stray=False)
+    with pytest.raises(CheckError, match="2 instances"):
+        check_layout(path, "top", off_centre=("AU", "SU"), array="cdac_example", **EXAMPLE)
+    with pytest.raises(CheckError, match="0 instances"):
+        check_layout(path, "top", off_centre=("AU", "SU"), array="nokit_array", **EXAMPLE)

@@ -126,3 +126,16 @@ def test_bad_jumps_cannot_be_judged(jumps, capsys):
     code, out = verdict(capsys, ["unused.gds", "cdac_example", "--bits", "4", "--jumps", jumps, "--extracted", str(NETLIST)])
     assert code == 2
     assert out[-1] == "COUPLING FAIL: the coupling could not be judged"
+
+
+def test_lower_case_internal_nets_are_read(tmp_path):
+    # a larger cell's extraction names its internal nets in lower case
+    text = NETLIST.read_text()
+    body = [line if line.lower().startswith((".subckt", ".ends")) else line.replace("TOP", "top").replace("A2", "a2") for line in text.splitlines()]
+    netlist = tmp_path / "lower.sp"
+    netlist.write_text("\n".join(body) + "\n")
+    units = group_units(4, [8, 3, 2, 1, 1])
+    expected = {row.group: row.coupling_ff for row in from_netlist(NETLIST, units, "TOP")}
+    rows = from_netlist(netlist, units, "TOP")
+    assert {row.group: row.coupling_ff for row in rows} == pytest.approx(expected)
+    assert expected["A2"] == pytest.approx(1.6)

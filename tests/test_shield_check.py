@@ -151,3 +151,38 @@ def test_garbled_input_cannot_be_judged(tmp_path, capsys):
         assert code == 2, case
         assert out[0].startswith("shield: error: ") and reason in out[0], case
         assert out[-1] == "SHIELD FAIL: the layout could not be judged", case
+
+
+# NETS WITH MORE THAN ONE LABEL
+def test_top_plate_net_with_a_second_label_is_found(tmp_path, capsys):
+    def second(top):
+        text(top, "met4.label", "INP", 9.0, 1.5)
+
+    path = write_top(tmp_path, unit, wire(10.0), shield(2.5, 11.0), second)
+    code, out = verdict(capsys, [str(path), "shield_case"])
+    assert code == 0
+    assert out[-1].startswith("SHIELD PASS")
+
+    path = write_top(tmp_path, unit, wire(10.0), shield(2.5, 8.0), second, name="shield_short")
+    assert verdict(capsys, [str(path), "shield_short"])[0] == 1
+
+
+def test_separate_pieces_of_one_label_are_judged_as_one_net(tmp_path, capsys):
+    def apart(top):
+        draw(top, "met4", (20.0, 1.2, 22.0, 1.8))
+        text(top, "met4.label", "TOP", 21.0, 1.5)
+
+    path = write_top(tmp_path, unit, wire(10.0), shield(2.5, 11.0), apart, name="two_top")
+    [(layer, box, area)] = check_layout(path, "two_top").uncovered
+    assert layer == "met4" and (box.left, box.right) == pytest.approx((20.0, 22.0))
+    assert verdict(capsys, [str(path), "two_top"])[0] == 1
+
+
+def test_top_plate_and_shield_on_one_net_cannot_be_judged(tmp_path, capsys):
+    def joined(top):
+        text(top, "met4.label", "VSS", 9.0, 1.5)
+
+    path = write_top(tmp_path, unit, wire(10.0), shield(2.5, 11.0), joined, name="top_vss")
+    code, out = verdict(capsys, [str(path), "top_vss"])
+    assert code == 2
+    assert "label VSS sits on 2 separate nets (TOP,VSS, VSS)" in out[0]

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from alrun import tech
-from alrun.checks import CheckError, load_flat, parse_jumps, parse_list, run
+from alrun.checks import CheckError, load, load_flat, parse_jumps, parse_list, run
 from alrun.primitives.capacitor import VSS
 from alrun.sar.search import JumpVectorError, group_counts, search
 
@@ -111,8 +111,18 @@ def judge(units: list[Unit], counts: dict[str, int], off_centre: tuple[str, ...]
 _CONNECT = (("met1", "via", "met2"), ("met2", "via2", "met3"))
 
 
-def units_from_layout(gds: pathlib.Path, cell_name: str) -> tuple[list[Unit], float]:
-    """Every capm square of the cell and the label of the bottom-plate net under it."""
+def array_box(gds: pathlib.Path, cell_name: str, array: str) -> kdb.Box:
+    """Box of the one instance of the array cell placed directly in the cell, in database units."""
+    _, cell = load(gds, cell_name)
+    boxes = [instance.bbox() for instance in cell.each_inst() if instance.cell.name == array]
+    if len(boxes) != 1:
+        raise CheckError(f"cell {cell_name} places {len(boxes)} instances of {array}, not one")
+    return boxes[0]
+
+
+def units_from_layout(gds: pathlib.Path, cell_name: str, array: str | None = None) -> tuple[list[Unit], float]:
+    """Every capm square of the cell (or of its one array instance) and the label of the bottom-plate net under it."""
+    within = array_box(gds, cell_name, array) if array else None
     layout, cell = load_flat(gds, cell_name)
 
     def index(name):
@@ -123,8 +133,10 @@ def units_from_layout(gds: pathlib.Path, cell_name: str) -> tuple[list[Unit], fl
     if capm_index is None:
         raise CheckError(f"no capm layer in {gds}")
     capm = kdb.Region(cell.begin_shapes_rec(capm_index)).merged()
+    if within is not None:
+        capm = capm.inside(kdb.Region(within))
     if capm.is_empty():
-        raise CheckError(f"cell {cell_name} has no capm shapes")
+        raise CheckError(f"cell {cell_name} has no capm shapes{' in its ' + array if array else ''}")
 
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
     layers = {}
@@ -178,12 +190,14 @@ def units_from_layout(gds: pathlib.Path, cell_name: str) -> tuple[list[Unit], fl
     return units, layout.dbu
 
 
-def check_layout(gds: pathlib.Path, cell: str, jumps, n_bits: int, off_centre: tuple[str, ...] = ()) -> Report:
+def check_layout(
+    gds: pathlib.Path, cell: str, jumps, n_bits: int, off_centre: tuple[str, ...] = (), array: str | None = None
+) -> Report:
     try:
         plan = search(n_bits, jumps)
     except JumpVectorError as error:
         raise CheckError(str(error)) from None
-    units, dbu = units_from_layout(gds, cell)
+    units, dbu = units_from_layout(gds, cell, array)
     return judge(units, group_counts(plan), off_centre, dbu)
 
 
@@ -194,12 +208,13 @@ def main(argv=None) -> int:
     parser.add_argument("--bits", type=int, required=True)
     parser.add_argument("--jumps", required=True, help="J as comma-separated integers")
     parser.add_argument("--off-centre", default="", help="one-unit groups that sit off centre by design")
+    parser.add_argument("--array", help="judge only the units of the one instance of this cell, when others carry MIM too")
     args = parser.parse_args(argv)
 
     def judge():
         jumps = parse_jumps(args.jumps)
         off_centre = tuple(parse_list(args.off_centre, "off-centre")) if args.off_centre else ()
-        report = check_layout(args.gds, args.cell, jumps, args.bits, off_centre)
+        report = check_layout(args.gds, args.cell, jumps, args.bits, off_centre, args.array)
         return report.lines(), not report.failures
 
     return run("centroid", judge)

@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 
 from alrun.checks import CheckError, load_flat, parse_jumps, run
-from alrun.checks.nets import net_shapes
+from alrun.checks.nets import by_label, net_shapes
 from alrun.route.overlap import Share, overlap_report, shares, shares_of, worst
 from alrun.sar.search import JumpVectorError, group_counts, search
 from alrun.spice import joined_lines
@@ -53,10 +53,10 @@ def group_units(n_bits: int, jumps) -> dict[str, int]:
 
 def from_layout(gds: pathlib.Path, cell_name: str, units: dict[str, int], top: str) -> list[Share]:
     layout, cell = load_flat(gds, cell_name)
-    nets = net_shapes(layout, cell)
-    missing = [name for name in [top, *units] if name not in nets]
-    if missing:
-        raise CheckError(f"no net labelled {', '.join(missing)} in {cell_name}")
+    try:
+        nets = by_label(net_shapes(layout, cell), [top, *units])
+    except CheckError as error:
+        raise CheckError(f"{error} in {cell_name}") from None
     report = overlap_report(nets, layout.dbu, set(units) | {top})
     return shares(report, top, units)
 
@@ -74,7 +74,12 @@ def spice_value(text: str) -> float:
 
 
 def top_coupling(netlist: pathlib.Path, top: str) -> tuple[dict[str, float], set[str]]:
-    """Capacitors of an extracted netlist from each net to the top plate, in fF, and every net named."""
+    """Capacitors of an extracted netlist from each net to the top plate, in fF, and every net named.
+
+    Net names are compared in upper case, as SPICE does: Magic keeps the schematic's
+    case on ports and writes the internal nets of a larger cell in lower case.
+    """
+    top = top.upper()
     if not netlist.is_file():
         raise CheckError(f"netlist {netlist} not found")
     coupling: dict[str, float] = {}
@@ -83,11 +88,11 @@ def top_coupling(netlist: pathlib.Path, top: str) -> tuple[dict[str, float], set
         fields = line.split()
         if not fields or fields[0][0] not in "Cc":
             if fields and fields[0].lower() == ".subckt":
-                nets_seen.update(fields[2:])
+                nets_seen.update(name.upper() for name in fields[2:])
             continue
         if len(fields) < 4:
             raise CheckError(f"{netlist}:{number}: capacitor line without two nets and a value")
-        first, second = fields[1], fields[2]
+        first, second = fields[1].upper(), fields[2].upper()
         value = spice_value(fields[3]) * 1e15
         nets_seen.update((first, second))
         if top in (first, second):
@@ -99,7 +104,7 @@ def top_coupling(netlist: pathlib.Path, top: str) -> tuple[dict[str, float], set
 def from_netlist(netlist: pathlib.Path, units: dict[str, int], top: str) -> list[Share]:
     """Coupling capacitors of an extracted netlist between each group and the top plate."""
     coupling, nets_seen = top_coupling(netlist, top)
-    missing = [name for name in [top, *units] if name not in nets_seen]
+    missing = [name for name in [top, *units] if name.upper() not in nets_seen]
     if missing:
         raise CheckError(f"no net {', '.join(missing)} in {netlist}")
     return shares_of(coupling, units)

@@ -73,3 +73,30 @@ def net_shapes(layout: kdb.Layout, cell: kdb.Cell) -> dict[str, dict[str, kdb.Re
                 continue
             by_layer[layer] = (by_layer[layer] + shapes).merged() if layer in by_layer else shapes.merged()
     return out
+
+
+def by_label(nets: dict[str, dict[str, kdb.Region]], wanted: list[str]) -> dict[str, dict[str, kdb.Region]]:
+    """The nets, with the one that carries each wanted label renamed to that label.
+
+    A net with several labels is named by all of them, joined by commas (INP,TOP
+    where a block's pin meets the core's net). A wanted label on no net, on two
+    separate nets, or sharing its net with another wanted label cannot be judged.
+    """
+    found: dict[str, str] = {}
+    for name in wanted:
+        keys = [key for key in nets if name in key.split(",")]
+        if not keys:
+            raise CheckError(f"no net labelled {name}")
+        if len(keys) > 1:
+            raise CheckError(f"label {name} sits on {len(keys)} separate nets ({', '.join(sorted(keys))})")
+        found[name] = keys[0]
+    by_key: dict[str, list[str]] = {}
+    for name, key in found.items():
+        by_key.setdefault(key, []).append(name)
+    shared = [names for names in by_key.values() if len(names) > 1]
+    if shared:
+        raise CheckError(f"labels {' and '.join(shared[0])} share one net")
+    out = {key: shapes for key, shapes in nets.items() if key not in by_key}
+    for name, key in found.items():
+        out[name] = nets[key]
+    return out

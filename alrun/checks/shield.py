@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from alrun.checks import CheckError, load_flat, run
-from alrun.checks.nets import net_shapes
+from alrun.checks.nets import by_label, net_shapes
 
 WIRING = ("met1", "met2", "met3", "met4")
 SHOWN = 5  # uncovered pieces printed
@@ -43,11 +43,10 @@ class Report:
 
 def check_layout(gds: pathlib.Path, cell_name: str, top: str = "TOP", vss: str = "VSS") -> Report:
     layout, cell = load_flat(gds, cell_name)
-    nets = net_shapes(layout, cell)
-    if top not in nets:
-        raise CheckError(f"no net labelled {top} in {cell_name}")
-    if vss not in nets:
-        raise CheckError(f"no net labelled {vss} in {cell_name}")
+    try:
+        nets = by_label(net_shapes(layout, cell), [top, vss])
+    except CheckError as error:
+        raise CheckError(f"{error} in {cell_name}") from None
     plate = nets[top]
     units = plate.get("capm", kdb.Region())
     if units.is_empty():
