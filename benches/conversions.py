@@ -5,15 +5,15 @@ import pathlib
 import re
 import sys
 
+from alrun.cells import core_netlist
 from alrun.sar.search import SAR10_JUMPS, search
-from alrun.spice import SpiceError, kit_library, run_ngspice
+from alrun.spice import SpiceError, kit_library, run_ngspice, subckt_ports
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PLAN = search(10, SAR10_JUMPS)
 SCALE = 2**PLAN.n_bits
 PERIOD = 200e-9  # one conversion at 5 MS/s
 CYCLE = 12.5e-9
-CELLS = ("sar10_dac", "bootstrap", "top_switch", "sar10_switches", "sar_comparator")
 CORNERS = {"tt": ("tt", 1.2, 27), "ss_cold": ("ss", 1.14, -40), "ff_hot": ("ff", 1.26, 85)}
 
 # BISECTION
@@ -31,7 +31,14 @@ class ConversionError(RuntimeError):
     pass
 
 
-def deck(inputs: list[float], corner: str, logic: pathlib.Path) -> str:
+def core_files(netlist: pathlib.Path | None = None) -> list[pathlib.Path]:
+    """The extracted core when given, otherwise the schematic core and every cell it instantiates."""
+    if netlist is not None:
+        return [netlist]
+    return [ROOT / "cells" / f"{cell}.spice" for cell in (*core_netlist.CELLS, core_netlist.CELL)]
+
+
+def deck(inputs: list[float], corner: str, logic: pathlib.Path, netlist: pathlib.Path | None = None) -> str:
     """One conversion a normalised input (LSB of the 1024 full scale), one conversion of warm-up first."""
     process, vdd, temp = CORNERS[corner]
     values = [inputs[0]] + list(inputs)
@@ -40,18 +47,15 @@ def deck(inputs: list[float], corner: str, logic: pathlib.Path) -> str:
     for index, value in enumerate(values[1:], 1):
         at = index * PERIOD - 100e-9
         points.append(f"{at:.9g} {values[index - 1] * vdd / SCALE:.9g} {at + 1e-9:.9g} {value * vdd / SCALE:.9g}")
-    groups = [f"A{k}" for k in range(2, 12)] + [f"S{k}" for k in range(2, 12)]
-    plates = " ".join(groups + ["AU", "SU"])
-    controls = " ".join([f"ADD{k}" for k in range(2, 12)] + [f"SUB{k}" for k in range(2, 12)])
     digital_controls = " ".join([f"dadd{k}" for k in range(11, 1, -1)] + [f"dsub{k}" for k in range(11, 1, -1)])
     analog_controls = " ".join([f"ADD{k}" for k in range(11, 1, -1)] + [f"SUB{k}" for k in range(11, 1, -1)])
     stop = len(values) * PERIOD + 12.5e-9
     lines = [
-        "sar10 core schematic: conversions of DC inputs with the SAR logic model",
+        f"sar10 core {'extracted' if netlist else 'schematic'}: conversions of DC inputs with the SAR logic model",
         f".lib {kit_library()} {process}",
         f".temp {temp}",
         f".param vdd={vdd}",
-        *[f".include {ROOT / 'cells' / (cell + '.spice')}" for cell in CELLS],
+        *[f".include {path}" for path in core_files(netlist)],
         "VDD VDD 0 {vdd}",
         "VDDB VDDB 0 {vdd}",
         "VREF VREF 0 {vdd}",
@@ -68,14 +72,10 @@ def deck(inputs: list[float], corner: str, logic: pathlib.Path) -> str:
         f"ALOGIC [dck dabove dup ddown] [dtrack dsample dclkc {digital_controls} c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 dready] logic",
         f"AOUT [dtrack dsample dclkc {digital_controls}] [TRACK SAMPLE CLKC {analog_controls}] todac",
         "* CORE",
-        "XBI VIN TRACKD BOOT VDDB VSS bootstrap",
-        "XBC VCM SAMPLE BOOTC VDDB VSS bootstrap",
-        "XTS TOP VCM BOOTC VSS top_switch",
-        f"XSW {plates} {controls} TRACK TRACKD VIN BOOT VREF VDD VSS sar10_switches",
-        f"XDAC TOP {' '.join(groups)} AU SU VSS sar10_dac",
-        "XCMP TOP VCM CLKC OUTP OUTN VDD VSS sar_comparator",
+        f"XCORE {' '.join(core_netlist.PORTS)} {core_netlist.CELL}",
         "COUTP OUTP 0 5f",
         "COUTN OUTN 0 5f",
+        ".options klu",
         ".control",
         "set num_threads=1",
         f"tran 5p {stop:.6g} 0 1n",
@@ -90,8 +90,8 @@ def deck(inputs: list[float], corner: str, logic: pathlib.Path) -> str:
     return "\n".join(lines)
 
 
-def convert(inputs: list[float], corner: str, workdir: pathlib.Path, stem: str, logic: pathlib.Path) -> tuple[list[tuple[int, str]], dict[str, float]]:
-    output = run_ngspice(deck(inputs, corner, logic), workdir, stem)
+def convert(inputs: list[float], corner: str, workdir: pathlib.Path, stem: str, logic: pathlib.Path, netlist: pathlib.Path | None = None) -> tuple[list[tuple[int, str]], dict[str, float]]:
+    output = run_ngspice(deck(inputs, corner, logic, netlist), workdir, stem)
     found = [(int(code), bits) for code, bits, _ in CODE.findall(output)]
     if len(found) < len(inputs) + 1:
         raise ConversionError(f"{stem}: {len(found)} codes for {len(inputs) + 1} conversions")
@@ -104,18 +104,18 @@ def convert(inputs: list[float], corner: str, workdir: pathlib.Path, stem: str, 
     return found[1 : len(inputs) + 1], currents
 
 
-def transition(corner: str, workdir: pathlib.Path, logic: pathlib.Path) -> tuple[float, int]:
+def transition(corner: str, workdir: pathlib.Path, logic: pathlib.Path, netlist: pathlib.Path | None = None) -> tuple[float, int]:
     """Normalised input at which b(1) turns to one, by bisection, and the number of runs."""
     low, high = SCALE / 2 - WINDOW, SCALE / 2 + WINDOW
     runs = 0
     for end, want in ((low, "0"), (high, "1")):
-        (code, bits), = convert([end], corner, workdir, f"bisect_{runs}", logic)[0]
+        (code, bits), = convert([end], corner, workdir, f"bisect_{runs}", logic, netlist)[0]
         runs += 1
         if bits[0] != want:
             raise ConversionError(f"b(1) is {bits[0]} at {end} LSB, so the transition is outside +-{WINDOW} LSB of mid-scale")
     while high - low > RESOLUTION:
         middle = (low + high) / 2
-        (code, bits), = convert([middle], corner, workdir, f"bisect_{runs}", logic)[0]
+        (code, bits), = convert([middle], corner, workdir, f"bisect_{runs}", logic, netlist)[0]
         runs += 1
         if bits[0] == "1":
             high = middle
@@ -125,22 +125,34 @@ def transition(corner: str, workdir: pathlib.Path, logic: pathlib.Path) -> tuple
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description="transistor-level conversions of the schematic core around its b(1) transition")
+    parser = argparse.ArgumentParser(description="transistor-level conversions of the sar10 core around its b(1) transition")
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
     parser.add_argument("--workdir", type=pathlib.Path, default=pathlib.Path("build/conversions"))
     parser.add_argument("--logic", type=pathlib.Path, default=ROOT / "build" / "sar_logic.vvp")
+    parser.add_argument("--netlist", type=pathlib.Path, help="extracted sar10_core in place of the schematic core")
     args = parser.parse_args(argv)
     workdir = (args.workdir / args.corner).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     if not args.logic.is_file():
         print(f"conversions: {args.logic} is not built (make build/sar_logic.vvp)", file=sys.stderr)
         return 2
+    netlist = args.netlist.resolve() if args.netlist else None
+    if netlist is not None:
+        # The core is instantiated by position, so a netlist in another port order would run but wire it wrongly
+        try:
+            ports = subckt_ports(netlist, core_netlist.CELL)
+        except SpiceError as error:
+            print(f"conversions: {error}", file=sys.stderr)
+            return 2
+        if [port.upper() for port in ports] != core_netlist.PORTS:
+            print(f"conversions: {netlist} has the ports of {core_netlist.CELL} in another order or set than the schematic", file=sys.stderr)
+            return 2
     vdd = CORNERS[args.corner][1]
     try:
-        edge, runs = transition(args.corner, workdir, args.logic.resolve())
+        edge, runs = transition(args.corner, workdir, args.logic.resolve(), netlist)
         offset = edge - SCALE / 2
         inputs = [edge + delta for delta in OFFSETS]
-        codes, currents = convert(inputs, args.corner, workdir, "codes", args.logic.resolve())
+        codes, currents = convert(inputs, args.corner, workdir, "codes", args.logic.resolve(), netlist)
     except (SpiceError, ConversionError) as error:
         print(f"conversions: {error}", file=sys.stderr)
         return 1

@@ -6,19 +6,47 @@ import os
 import pathlib
 import re
 import sys
+from typing import NamedTuple
 
+from alrun.cells import core_netlist
 from alrun.measure import linearity
 from alrun.sar.loop import SplitArray, groups_of, ramp
 from alrun.sar.search import SAR10_JUMPS, search
 from alrun.spice import SpiceError as BenchError
-from alrun.spice import run_ngspice, subckt_ports
+from alrun.spice import run_ngspice
 
 N_BITS = 10
 PLAN = search(N_BITS, SAR10_JUMPS)
 POINTS_PER_LSB = 64
 DECK = pathlib.Path(__file__).with_name("linearity.sp")
-CELL = "sar10_dac"
-QUADRATURE_LIMIT = 1e-6  # of the in-phase response; the array is a pure capacitance at 1 MHz
+PROBED = ["TOP", *groups_of(PLAN)]
+# The deck drives every port of either cell. The DAC alone has the plates as ports, the core's are
+# brought out on a copy of its netlist.
+PORTS = {core_netlist.CELL: core_netlist.PORTS, "sar10_dac": [*PROBED, "VSS"]}
+
+# The extracted core shows 1.7e-6 of quadrature at 1 MHz, 6.3e-6 at 10 MHz and 6.2e-5 at 100 MHz. Leakage
+# of the off top switch sets the low end and the lossy gate capacitance of the comparator and the top switch
+# the high end. A loss on the top plate scales every group's response alike, so the weights keep it out, and
+# the attenuation moves by its square. The limit only keeps a resistive fault from passing as a weight.
+QUADRATURE_LIMIT = 1e-4  # of the in-phase response
+RECIPROCITY_LIMIT = 1e-5  # sum of the group responses against the attenuation
+
+
+def parse_attenuation(text: str, responses: dict[str, float]) -> float:
+    """Top-plate response with every group driven at once, which must equal the sum of the group responses."""
+    found = re.findall(r"^\s*attenuation = (\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise BenchError(f"attenuation printed {len(found)} times, not once")
+    try:
+        attenuation = float(found[0])
+    except ValueError:
+        raise BenchError(f"unreadable attenuation: {found[0]!r}") from None
+    if not math.isfinite(attenuation) or not 0 < attenuation <= 1:
+        raise BenchError(f"attenuation {attenuation} is not between 0 and 1")
+    total = sum(responses.values())
+    if abs(total - attenuation) > RECIPROCITY_LIMIT * attenuation:
+        raise BenchError(f"the group responses add up to {total:.6f} against an attenuation of {attenuation:.6f}, so the network is not reciprocal")
+    return attenuation
 
 
 def parse_responses(text: str, groups: list[str]) -> dict[str, float]:
@@ -60,15 +88,79 @@ def parse_responses(text: str, groups: list[str]) -> dict[str, float]:
     return responses
 
 
+# CELL UNDER TEST
+class Subckt(NamedTuple):
+    first: int  # line of the .subckt card
+    last: int  # its last continuation line
+    ports: list[str]
+    parameters: list[str]
+    nets: set[str]  # every net of the body, in lower case
+
+
+def find_subckt(lines: list[str], cell: str) -> Subckt | None:
+    for first, line in enumerate(lines):
+        words = line.split()
+        if len(words) < 2 or words[0].lower() != ".subckt" or words[1] != cell:
+            continue
+        last = first
+        while last + 1 < len(lines) and lines[last + 1].startswith("+"):
+            last += 1
+            words += lines[last][1:].split()
+        nets: set[str] = set()
+        for body in lines[last + 1 :]:
+            fields = body.split()
+            if not fields or fields[0].startswith("*"):
+                continue
+            if fields[0].lower() == ".ends":
+                ports = [word for word in words[2:] if "=" not in word]
+                return Subckt(first, last, ports, [word for word in words[2:] if "=" in word], nets)
+            fields = [fields[0][1:], *fields[1:]] if fields[0].startswith("+") else fields[1:]
+            nets.update(field.lower() for field in fields if field and "=" not in field)
+        raise BenchError(f".subckt {cell} has no .ends")
+    return None
+
+
+def probed_copy(netlist: pathlib.Path, target: pathlib.Path) -> tuple[str, list[str]]:
+    """Copy the netlist to target with the top plate and every group among the ports of the cell under test.
+
+    The cell is the core where the netlist holds one, otherwise the DAC alone. Returns it and its new ports.
+    """
+    if not netlist.is_file():
+        raise BenchError(f"netlist {netlist} does not exist")
+    lines = netlist.read_text().splitlines()
+    for cell, expected in PORTS.items():
+        found = find_subckt(lines, cell)
+        if found is not None:
+            break
+    else:
+        raise BenchError(f"netlist {netlist} has no .subckt {' or '.join(PORTS)}")
+
+    ports = [port.upper() for port in found.ports]
+    if sorted(ports) != sorted(expected):
+        raise BenchError(f"{cell} ports are {' '.join(found.ports)}, expected {' '.join(expected)}")
+    added = [net for net in PROBED if net not in ports]
+    absent = [net for net in added if net.lower() not in found.nets]
+    if absent:
+        raise BenchError(f"{cell} has no net {', '.join(absent)} to bring out")
+
+    ports = found.ports + added
+    card = " ".join([".subckt", cell, *ports, *found.parameters])
+    target.write_text("\n".join([*lines[: found.first], card, *lines[found.last + 1 :]]) + "\n")
+    return cell, ports
+
+
+def instance(cell: str, ports: list[str]) -> str:
+    rows = [" ".join(ports[i : i + 12]) for i in range(0, len(ports), 12)]
+    return "XDUT " + "\n+ ".join(rows) + f" {cell}"
+
+
 def simulate(header: pathlib.Path, netlist: pathlib.Path, workdir: pathlib.Path) -> str:
     if not header.is_file():
         raise BenchError(f"header {header} does not exist")
-    expected = ["TOP"] + groups_of(PLAN) + ["VSS"]
-    ports = subckt_ports(netlist, CELL)
-    if ports != expected:
-        raise BenchError(f"{CELL} ports are {' '.join(ports)}, expected {' '.join(expected)}")
-    deck = DECK.read_text().replace("$SIGNOFF_HEADER", str(header)).replace("$SIGNOFF_NETLIST", str(netlist))
-    return run_ngspice(deck, workdir, "linearity")
+    copy = workdir / "probed.spice"
+    cell, ports = probed_copy(netlist, copy)
+    deck = DECK.read_text().replace("$SIGNOFF_HEADER", str(header)).replace("$NETLIST", str(copy))
+    return run_ngspice(deck.replace("$DUT", instance(cell, ports)), workdir, "linearity")
 
 
 def weights_of(responses: dict[str, float]) -> dict[str, float]:
@@ -90,7 +182,7 @@ def measure(weights: dict[str, float]):
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description="group weights from AC runs of the extracted array, then DNL and INL of the behavioural loop")
+    parser = argparse.ArgumentParser(description="group weights from AC runs of the extracted core or array, then DNL and INL of the behavioural loop")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -103,6 +195,7 @@ def main(argv=None) -> int:
     try:
         output = simulate(pathlib.Path(args.header).resolve(), pathlib.Path(args.netlist).resolve(), workdir.resolve())
         responses = parse_responses(output, groups_of(PLAN))
+        attenuation = parse_attenuation(output, responses)
         weights = weights_of(responses)
         result = measure(weights)
     except (BenchError, ValueError) as error:
@@ -116,7 +209,7 @@ def main(argv=None) -> int:
     print(f"dnl_code = {result.dnl_code}")
     print(f"inl_code = {result.inl_code}")
     print(f"missing_codes = {len(result.missing_codes())}")
-    print(f"attenuation = {sum(responses.values()):.6f}")
+    print(f"attenuation = {attenuation:.6f}")
     for group, value in weights.items():
         print(f"units_{group.lower()} = {value:.4f}")
     return 0

@@ -65,3 +65,73 @@ Input codes are in LSB of the 1024 full scale (VREF = VDD):
 - Each corner took about 22 minutes of wall time, with the three corners and
   two CI runs sharing the machine: 13 bisection runs of two conversions and
   one run of five.
+
+Extracted core
+--------------
+
+We ran the same bench on the extracted ``sar10_core`` at commit 4960105. The
+netlist was made by ``signoff run`` on the working tree of that commit, whose
+GDS equals the committed one, and copied out of the run folder, which every
+signoff run empties. It contains the kit devices of every block and of the VCM
+decoupling capacitor, with 3134 wiring capacitances (9.5 pF in all) and no
+wiring resistance. The three corners ran in parallel, each pinned to a core of
+its own, with ``build/sar_logic.vvp`` up to date:
+
+.. code-block:: sh
+
+   signoff run signoff/sar10.toml --only lock,drc,lvs,pex
+   cp build/signoff/sar10/netlists/sar10_core.spice build/core_extracted.spice
+   taskset -c 5 python benches/conversions.py --corner tt \
+       --netlist build/core_extracted.spice     # ss_cold on core 6, ff_hot on 7
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - b(1) transition
+     - offset
+     - codes (ideal)
+     - largest error
+     - power (VDD, bootstrap, VREF, VCM)
+   * - tt
+     - 500.65 LSB
+     - -11.35 LSB
+     - 211 (211), 491 (491), 551 (552), 863 (862)
+     - 1 LSB
+     - 244.1 uW (97.0, 15.5, 145.6, -13.9)
+   * - ss_cold
+     - 503.70 LSB
+     - -8.30 LSB
+     - 211 (211), 491 (491), 552 (552), 862 (862)
+     - 0 LSB
+     - 210.5 uW (77.2, 12.9, 130.2, -9.8)
+   * - ff_hot
+     - 497.68 LSB
+     - -14.32 LSB
+     - 210 (211), 491 (491), 551 (552), 863 (862)
+     - 1 LSB
+     - 360.3 uW (164.9, 20.1, 191.6, -16.4)
+
+The schematic table above was made at 21e4637, before the VCM decoupling
+capacitor joined the core. We reran the schematic core at 4960105 with the
+same bench, and it gives every figure of that table to the printed digit, so
+the comparison below holds at this commit.
+
+- The offset moves by less than 0.4 LSB: 0.16 LSB at tt, 0.08 LSB at ss_cold
+  and 0.35 LSB at ff_hot, all towards mid-scale.
+- The third input (40.2 LSB above the transition) converts to 551 at tt and
+  ff_hot, one below the schematic and the ideal code. The other codes are
+  unchanged, and the largest error stays at 1, 0 and 1 LSB.
+- Power rises by 64.7 uW at tt, 60.5 uW at ss_cold and 70.4 uW at ff_hot.
+  Most of the rise is shared by VDD (30.3, 26.9 and 34.3 uW) and VREF (27.3,
+  24.3 and 29.7 uW). The bootstrap supply adds about 3 uW, and VCM takes in
+  4.1, 6.7 and 3.2 uW less. We have not traced the rise to nets yet.
+- At ff_hot the VDD, bootstrap and VREF sources deliver 376.7 uW, and the
+  printed 360.3 uW still counts VCM with its sign. Either figure is over the
+  300 uW power row. At tt the three sources deliver 258.0 uW.
+- The runs took 25.1 CPU-minutes at tt, 26.9 at ss_cold and 26.0 at ff_hot
+  (user and system time from ``/usr/bin/time -v``, ngspice included), with
+  25 to 27 minutes of wall time while other jobs used the remaining cores. A
+  bisection run took 1.3 to 2.1 minutes and the run of five conversions about
+  4 minutes. The schematic rerun took 22.0, 23.7 and 20.9 CPU-minutes on the
+  same cores.

@@ -1,12 +1,17 @@
 Design review
 =============
 
-The plan of the sar10 core went through one review round before design work
-started. Each finding below names the failing case, how the plan was changed,
+The plan of the sar10 core went through two review rounds. The first (DR-1 to
+DR-8) was held before design work started, and the second (DR-9 to DR-13)
+after the comparator, the sampling network and the SAR logic model had
+landed. Each finding below names the failing case, how the plan was changed,
 and the test or run of this project that covers it. Where that test or run is
 not built yet, the entry says so and names the part of the build order it
 belongs to. No requirement was eased by any fix. The figures in the failing
-cases are those of the review's own ngspice and numpy runs.
+cases of the first round are those of the review's own ngspice and numpy
+runs. Those of the second round come from the review's numpy models and from
+the project's own runs (the first conversions in ``doc/conversions.rst``, and
+CI).
 
 Findings
 --------
@@ -110,12 +115,14 @@ Findings
        S3, -0.049 fF). The same check on the netlist that signoff extracts
        gives worst S3, -2.20 fF (commit 03fa075). ``tests/test_route.py``
        checks the overlap report against crossing areas written into the
-       test. The ``linearity`` bench turns the extracted coupling into
-       weights and DNL: 0.141 LSB DNL and 0.274 LSB INL at every corner, and
-       at most 0.219 LSB DNL and 0.324 LSB INL over the 40 mismatch samples
-       (``signoff run signoff/sar10.toml -v``, commit 9894054). ``make
-       check-weights`` holds its weights to a hand sum of the extracted
-       capacitors.
+       test. On ``sar10_core`` the same check gives worst S3, -2.20 fF, on
+       the extracted core. The ``linearity`` bench turns the extracted
+       coupling of the core into weights and DNL: 0.141 LSB DNL and 0.274 LSB
+       INL at every corner, and at most 0.203 LSB DNL and 0.317 LSB INL over
+       the 40 mismatch samples (``signoff run signoff/sar10.toml -v``, commit
+       9843b94). The core's weights equal the routed DAC's within 1e-8 of a
+       unit. ``make check-weights`` holds them to a hand sum of the DAC's
+       extracted capacitors.
    * - DR-7
      - Halving the input-pair W raises the noise only 1.2 to 1.4 times, so the
        input_pair_half fault would not fail the 250 uV row, and ``trnoise``
@@ -142,9 +149,12 @@ Findings
        counts for every bench and a CPU-minute table in the plan.
      - CI wall time of a clean clone, given in each closing note. The
        ``linearity`` bench runs one ngspice process of 22 AC analyses for
-       each corner and sample, 46 runs with the j3_half fault, at about 0.5 s
-       of CPU each (``/usr/bin/time make bench-linearity`` at tt, commit
-       9894054) against the 8 CPU-minutes of its line in the plan. The
+       each corner and sample, 46 runs with the j3_half fault. On the
+       extracted core it reads every weight from one AC analysis by
+       reciprocity, and the 43 runs of the spec rows take 4.9 CPU-minutes
+       (mtimes of the run folders of the clean-clone CI at commit 3e0d827),
+       against the 8 CPU-minutes of its line in the plan. With one analysis
+       a group they took 21 CPU-minutes (commit 9843b94). The
        ``noise`` bench takes 4.3, 6.7 and 4.4 CPU-minutes at tt, ss_cold
        and ff_hot (``/usr/bin/time signoff sim signoff/sar10.toml noise
        --corner C``, commit e4840cd), so with the three runs of the
@@ -163,6 +173,91 @@ Findings
        folder of the CI run at 85af110). The plan's table has no line for
        them. The fft, carry and step1 benches are not
        built yet.
+   * - DR-9
+     - Power counted VCM with its sign. At ff_hot the first conversions drew
+       309.5 uW from VDD, the bootstrap supply and VREF, and VCM took 19.6 uW
+       in, so the printed 289.9 uW passed the 300 uW row that the supplies
+       alone fail. VREF also delivered 118.3 uW at tt against about 66 uW of
+       ideal switching energy, so about 50 uW at tt and 90 uW at ff_hot is not
+       DAC switching.
+     - high
+     - A source that takes current in counts as zero, every source is printed
+       apart, the energy bench gives the ideal figure, and a power study finds
+       and cuts the excess. A project target of 270 uW at every corner, held
+       by a goal once met.
+     - ``benches/conversions.py``, which runs outside signoff, prints every
+       source apart (``supply_uw``, ``boost_uw``, ``reference_uw``,
+       ``common_uw``), but its ``power_uw`` still adds VCM with its sign. Not
+       built yet: the power figure of the ``fft`` bench with a sinking source
+       counted as zero, the test in which such a source adds nothing, the
+       ``energy`` bench, the power study and the 270 uW goal (benches step).
+   * - DR-10
+     - The CPU table summed CPU time. CI took 2456 s on two cores and 1645 s
+       on four, which fits about 834 s that does not spread over the cores and
+       54 CPU-minutes that do. With the planned core benches two cores would
+       take about 70 minutes, over the 60-minute bound.
+     - high
+     - Budget as two-core wall time, ``.options klu`` in every transient
+       deck, GDS builds in parallel, fault builds of one cell, and a two-core
+       CI measured in every closing note.
+     - ``benches/conversions.py`` writes ``.options klu`` into its deck, and
+       ``tests/test_conversions_bench.py`` checks that it does. The fault
+       entries of ``signoff/sar10.toml`` rebuild only the layout they patch
+       and the core where it holds that layout (j3_half), except off_centroid
+       and guard_ring_deleted, which rebuild every layout (``make -B gds``).
+       ``.ci/run`` prints its wall time at the end. The tracking, bootstrap,
+       settling and kickback_core decks run with KLU. At tt the first three
+       print every figure unchanged with it and take 326, 33 and 87 s of
+       CPU against 411, 57 and 106 s, extraction included (``signoff sim``
+       with and without ``[spice] options = "klu"``, commit a3458ea). KLU cannot serve as a global
+       option, because ngspice refuses a ``.noise`` analysis under it and
+       the noise bench runs one. The linearity bench solves one operating
+       point of the core a run instead of 22. Not built yet: KLU in the
+       transient decks of the noise, offset and kickback benches, and GDS
+       builds in parallel in ``.ci/run`` (fft step).
+   * - DR-11
+     - In a redundant search the b(1) transition T1 is a change of branch, not
+       a code edge. In a behavioural model with j(2) 0.2 LSB large, which the
+       coupling check allows, code 512 sat below T1 and code 511 above it,
+       and the planned method read DNL of -0.78 and -0.84 where the
+       code-density DNL is +0.20. With j(2) 0.75 LSB large it read -0.22 and
+       passed a true +0.75.
+     - high
+     - Measure both branches near T1 with the injection (+200 LSB forces b(1)
+       to 0 above T1, -200 LSB forces it to 1 below) and sum each code's
+       pieces on its two sides.
+     - The injection is built: ``rtl/sar_logic.v`` injects through A3, A7, A8
+       and A9 or S3, S7, S8 and S9 in step 1 only, and the Icarus testbench
+       checks its patterns (DR-3). Not built yet: the ``carry`` bench, and
+       the model tests in which j(2) 0.2 LSB large reads +0.2 LSB and j(2)
+       0.75 LSB large fails (benches step).
+   * - DR-12
+     - The carry short form of 25 conversions could not find T1, which took
+       26 conversions of bisection from 40 LSB in the first conversions, and
+       step1 had no T1 of its own because signoff passes no figure between
+       benches.
+     - medium
+     - Locate T1 from the code of one conversion, then bisect within 2 LSB,
+       with every step in one ngspice run. step1 places its inputs from its
+       own one-conversion estimate.
+     - Not built yet: the ``carry`` and ``step1`` benches, and one run at tt
+       that finds the same T1 within 1/16 LSB both ways (benches step).
+       ``benches/conversions.py``, outside signoff, still bisects from 40 LSB
+       with a new ngspice run for every step.
+   * - DR-13
+     - A 24-sample FFT of 11 cycles holds only 12 magnitudes. For converters
+       that meet the DNL and INL rows it read up to 1.5 dB high at the 95th
+       percentile (3.1 dB at worst) against a 4096-sample record, and 32 of
+       74 converters truly under 56 dB read 56 dB or more.
+     - medium
+     - The static error comes from the behavioural loop with the extracted
+       weights over a long record, and the 24 transistor-level samples give
+       only the dynamic excess. The 128-sample plain FFT is compared with it
+       once at every corner.
+     - Not built yet: the ``fft`` bench with its post-script tests, in which
+       an ideal quantizer at its worst phase lies within 0.2 dB of the long
+       record, and the full-form run at every corner (benches and
+       characterisation steps).
 
 Primitives
 ----------

@@ -9,6 +9,7 @@ import sys
 import numpy as np
 import pytest
 
+from alrun.cells import core_netlist
 from alrun.cells.dac import SAR10_JUMPS
 from alrun.measure import linearity
 from alrun.sar.loop import SplitArray, groups_of, ideal_weights, ramp
@@ -231,6 +232,19 @@ def test_bad_printout_is_refused(rows, message):
         module.parse_responses(printout(rows), GROUPS)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("ratio, refused", [(0.99e-4, False), (1.01e-4, True)])
+def test_quadrature_either_side_of_its_limit(ratio, refused, sign):
+    module = bench()
+    response = float(ROWS[1][1])
+    rows = edited(ROWS[1][0], quadrature=f"{sign * ratio * response:.10e}")
+    if refused:
+        with pytest.raises(module.BenchError, match=f"quadrature response .* of {ROWS[1][0].upper()}"):
+            module.parse_responses(printout(rows), GROUPS)
+    else:
+        assert module.parse_responses(printout(rows), GROUPS)[ROWS[1][0].upper()] == pytest.approx(response)
+
+
 def test_printout_without_quadrature_is_refused():
     module = bench()
     text = "\n".join(line for line in printout(ROWS).splitlines() if not line.startswith("quadrature"))
@@ -248,26 +262,108 @@ def test_large_quadrature_printed_before_the_response_is_refused():
         module.parse_responses(text, GROUPS)
 
 
-# SUBCIRCUIT PORTS
-def test_ports_follow_continuation_lines(tmp_path):
-    netlist = tmp_path / "dac.spice"
-    netlist.write_text(
-        "* extracted\n"
-        ".subckt sar10_dac_core TOP VSS\n.ends\n"
-        ".SUBCKT sar10_dac TOP A2 A3\n+ A4 AU\n+ SU VSS m=1\n"
-        "C1 TOP A2 10f\n.ends\n"
-    )
-    assert bench().subckt_ports(netlist, "sar10_dac") == ["TOP", "A2", "A3", "A4", "AU", "SU", "VSS"]
+# ATTENUATION
+RESPONSES = {group: weight / 1024 * 0.95 for group, weight in ideal_weights(PLAN).items()}
 
 
-def test_ports_of_absent_netlist_or_cell(tmp_path):
+@pytest.mark.parametrize("relative, refused", [(0.99e-5, False), (1.01e-5, True), (-0.99e-5, False), (-1.01e-5, True)])
+def test_attenuation_against_the_sum_of_the_responses(relative, refused):
+    module = bench()
+    attenuation = 0.95 * (1 + relative)
+    text = printout(ROWS) + f"attenuation = {attenuation:.10e}\n"
+    if refused:
+        with pytest.raises(module.BenchError, match="not reciprocal"):
+            module.parse_attenuation(text, RESPONSES)
+    else:
+        assert module.parse_attenuation(text, RESPONSES) == pytest.approx(attenuation)
+
+
+@pytest.mark.parametrize(
+    "tail, message",
+    [
+        ("", "printed 0 times"),
+        ("attenuation = 9.5e-01\nattenuation = 9.5e-01\n", "printed 2 times"),
+        ("attenuation = 9.5e-O1\n", "unreadable attenuation"),
+        ("attenuation = 0.0000000000e+00\n", "not between 0 and 1"),
+        ("attenuation = 1.5000000000e+00\n", "not between 0 and 1"),
+        ("attenuation = nan\n", "not between 0 and 1"),
+    ],
+    ids=["missing", "twice", "unreadable", "zero", "above-one", "nan"],
+)
+def test_bad_attenuation_is_refused(tail, message):
+    module = bench()
+    with pytest.raises(module.BenchError, match=message):
+        module.parse_attenuation(printout(ROWS) + tail, RESPONSES)
+
+
+# CELL UNDER TEST
+def test_subckt_follows_continuation_lines():
+    lines = [
+        "* extracted",
+        ".subckt sar10_dac_core TOP VSS",
+        ".ends",
+        ".SUBCKT sar10_dac TOP A2 A3",
+        "+ A4 AU",
+        "+ SU VSS m=1",
+        "C1 TOP A2 10f",
+        "+ m=1",
+        "C2 n1 A3 10f",
+        ".ends",
+    ]
+    found = bench().find_subckt(lines, "sar10_dac")
+    assert (found.first, found.last) == (3, 5)
+    assert found.ports == ["TOP", "A2", "A3", "A4", "AU", "SU", "VSS"]
+    assert found.parameters == ["m=1"]
+    assert found.nets == {"top", "a2", "n1", "a3", "10f"}  # values are taken as nets too, which does no harm
+
+
+def test_subckt_without_ends_is_refused():
+    module = bench()
+    with pytest.raises(module.BenchError, match="has no .ends"):
+        module.find_subckt([".subckt sar10_dac TOP VSS", "C1 TOP VSS 1f"], "sar10_dac")
+
+
+def test_copy_of_absent_netlist_or_cell(tmp_path):
     module = bench()
     with pytest.raises(module.BenchError, match="does not exist"):
-        module.subckt_ports(tmp_path / "absent.spice", "sar10_dac")
+        module.probed_copy(tmp_path / "absent.spice", tmp_path / "copy.spice")
     netlist = tmp_path / "other.spice"
     netlist.write_text(".subckt sar10_dac_core TOP VSS\n.ends\n")
-    with pytest.raises(module.BenchError, match="has no .subckt sar10_dac"):
-        module.subckt_ports(netlist, "sar10_dac")
+    with pytest.raises(module.BenchError, match="has no .subckt sar10_core or sar10_dac"):
+        module.probed_copy(netlist, tmp_path / "copy.spice")
+
+
+def core_netlist_text(devices):
+    rows = [" ".join(core_netlist.PORTS[i : i + 12]) for i in range(0, len(core_netlist.PORTS), 12)]
+    return f".subckt sar10_core {rows[0]}\n" + "".join(f"+ {row}\n" for row in rows[1:]) + f"{devices}\n.ends\n"
+
+
+def test_copy_of_the_core_brings_out_the_plates(tmp_path):
+    module = bench()
+    netlist = tmp_path / "core.spice"
+    devices = [f"C{group} TOP {group} 10f" for group in GROUPS]
+    netlist.write_text(core_netlist_text("\n".join(devices)))
+    cell, ports = module.probed_copy(netlist, tmp_path / "copy.spice")
+    assert cell == "sar10_core"
+    assert ports == [*core_netlist.PORTS, "TOP", *GROUPS]
+    assert module.find_subckt((tmp_path / "copy.spice").read_text().splitlines(), cell).ports == ports
+
+
+def test_copy_of_a_core_without_a_plate_is_refused(tmp_path):
+    module = bench()
+    netlist = tmp_path / "core.spice"
+    devices = [f"C{group} TOP {group} 10f" for group in GROUPS if group != "S7"]
+    netlist.write_text(core_netlist_text("\n".join(devices)))
+    with pytest.raises(module.BenchError, match="sar10_core has no net S7 to bring out"):
+        module.probed_copy(netlist, tmp_path / "copy.spice")
+
+
+def test_copy_of_a_core_with_a_port_missing_is_refused(tmp_path):
+    module = bench()
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(core_netlist_text("C1 TOP A2 10f").replace(" VDDB", ""))
+    with pytest.raises(module.BenchError, match="sar10_core ports are"):
+        module.probed_copy(netlist, tmp_path / "copy.spice")
 
 
 # BENCH SCRIPT
@@ -276,7 +372,7 @@ PORTS = ["TOP", *GROUPS[:20], "AU", "SU", "VSS"]
 
 def run_bench(tmp_path, netlist_text=None):
     header = tmp_path / "header.spice"
-    header.write_text("* no models needed\n")
+    header.write_text("* no models needed\n.param vdd=1.2\n")
     netlist = tmp_path / "dac.spice"
     if netlist_text is not None:
         netlist.write_text(netlist_text)
@@ -308,6 +404,16 @@ def test_bench_fails_on_a_garbage_device(tmp_path):
     assert "ngspice" in run.stderr
     assert "Error" in (tmp_path / "run" / "linearity.out").read_text()
     assert not (tmp_path / "run" / "weights.csv").exists()
+
+
+def test_bench_refuses_a_resistor_from_the_top_plate_to_a_group(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    units = ideal_weights(PLAN)
+    devices = [f"C{group} TOP {group} {units[group] * 10:g}f" for group in GROUPS]
+    run = run_bench(tmp_path, dac_netlist("\n".join(devices + ["RLEAK TOP A5 10meg"])))
+    assert run.returncode != 0
+    # the resistor is a loss on the top plate as well, so every group shows quadrature and the first is named
+    assert "quadrature response" in run.stderr
 
 
 def test_bench_on_ideal_capacitors(tmp_path):

@@ -120,10 +120,31 @@ bottom-plate wire faces the top plate outside its own unit. The router is a
 maze router on the track grid. Each net grows from its pin on the lower edge
 and takes its units nearest first. A pin walled in by nets already routed is
 reached through them, and those nets are ripped up and routed again. A net
-that still has no path is an error that names it. The schematic
-`cells/sar10_dac.spice` is written by `tools/sar10_dac_schematic.py` from the
-jump vector (`make schematics`), one line per unit, and a test keeps the
-committed file equal to its output.
+that still has no path is an error that names it. The placement comes from
+`alrun.primitives.placement`, and the unit and array drawing from
+`alrun.primitives.capacitor`.
+
+The router lives in `alrun.route`, which imports no cell and no check:
+
+| module | contents |
+|---|---|
+| `alrun.route.grid` | pins, blockages and the track grid with its pad and pitch rules |
+| `alrun.route.paths` | the maze search, rip-up and `RouteError` |
+| `alrun.route.wires` | the routed nets, their drawn shapes and the per-net table |
+| `alrun.route.overlap` | the overlap report |
+
+A grid takes any two adjacent metals, the lower one across and the upper one
+along. The via pad on each layer is a square that encloses the cut by that
+layer's end rule on every side, and a pitch under pad plus spacing on either
+layer is refused. On met3 and met4 the pad is under the min area, so a pin
+reached by a via alone gets its pad stretched along the layer to 0.24 um2. The
+router keeps room for that pad at every pin on those layers. `make
+route-report` runs `python -m alrun.cells.dac --report`, which draws
+`sar10_dac` and prints the router's table and the overlap rows with `TOP`.
+
+The schematic `cells/sar10_dac.spice` is written by
+`tools/sar10_dac_schematic.py` from the jump vector (`make schematics`), one
+line per unit, and a test keeps the committed file equal to its output.
 
 The comb joins along the upper edge into the `TOP` pin at the middle of that
 edge. A met5 strip on VSS covers every row gap and a met5 sheet covers the comb
@@ -154,43 +175,69 @@ linearity bench below.
 ## Linearity
 
 The static linearity of the array is measured on the netlist that signoff
-extracts from `sar10_dac`. `benches/linearity.py` runs one ngspice process
-with 22 AC analyses (`benches/linearity.sp`). Each drives one bottom-plate
-group with 1 V while every other group and VSS are held at AC ground, and reads
-the response of the top plate. The responses are the group capacitances over
-the whole capacitance of the top plate, so they are normalised to their sum,
-which gives each group's weight in units of the 1024-unit full scale. The
-capacitance from the top plate to VSS and the substrate is not sampled, so it
-drops out of the normalisation and leaves only a gain error.
+extracts from `sar10_core`, so the weights hold the core's own wiring and the
+comparator and top switch on the top plate. `benches/linearity.py` copies the
+netlist with `TOP` and the 22 bottom-plate groups added to the ports of the
+`.subckt` line, and runs one ngspice process with two AC analyses at 10 MHz
+(`benches/linearity.sp`). Every control port is low, so the top switch is open
+and the comparator is in reset, and every group is held by its own source,
+which overrides its bottom-plate switch. The first analysis drives 1 A into the
+top plate and reads the current in each group's source. By reciprocity that
+current equals the response of the top plate to 1 V on the group alone, so one
+operating point of the core serves all 22 groups. The second analysis drives
+every group with 1 V at once and reads the attenuation, which must equal the
+sum of the group responses within 1e-5, or the bench fails. On the extracted
+core at tt the responses equal those of 22 separate analyses to every printed
+digit, and a run takes 10.7 s of CPU against about 29 s. The responses are the
+group capacitances over the whole capacitance of the top plate, so they are
+normalised to their sum, which gives each group's weight in units of the
+1024-unit full scale. The capacitance from the top plate to VSS, the substrate
+and the comparator is not sampled, so it drops out of the normalisation and
+leaves only a gain error. The bench takes the DAC alone as well, where the
+plates are ports already.
 
-`alrun.sar.loop` then converts a full-scale ramp of 64 points per LSB with these
-analog weights and the ideal digital weights w(i). The first pattern holds SU
-and every subtractor group on VREF, and step k moves A(k) up after a one or
-S(k) down after a zero. `alrun.measure.linearity` takes the code widths from the
-ramp and gives DNL and INL by end-point fit over codes 1 to 1022. The end codes
-are open-ended and are left out. The bench prints `dnl_lsb`, `inl_lsb`, the
-codes where they occur, the number of missing codes, the top-plate attenuation
-and every group's weight (`units_a2` to `units_su`), and writes the weights to
-`weights.csv` in its run folder for later benches.
+The top plate of the core is slightly lossy. Its quadrature response is
+1.7e-6 of the in-phase response at 1 MHz, 6.3e-6 at 10 MHz and 6.2e-5 at
+100 MHz (A2, tt, one AC run each). The off top switch leaks at the low end,
+and the gate capacitance of the comparator's input pair and of the top switch
+is reached through the channel, which loses more as the frequency rises. A
+loss on the top plate scales every group's response by the same factor, so it
+drops out of the weights and moves the attenuation by its square. The bench
+refuses a quadrature above 1e-4 of the in-phase response, so a resistive fault
+cannot pass as a weight.
 
 signoff runs the bench at each corner and in 40 fixed-seed mismatch samples at
-tt (`signoff run signoff/sar10.toml -v`, commit 9894054):
+tt (`signoff run signoff/sar10.toml -v` on the core, commit 9843b94):
 
 | run | largest DNL | largest INL | missing codes |
 |---|---|---|---|
 | tt | 0.141 LSB (code 370) | 0.274 LSB (code 747) | 0 |
 | ss_cold | 0.141 LSB (code 370) | 0.274 LSB (code 747) | 0 |
 | ff_hot | 0.141 LSB (code 370) | 0.274 LSB (code 747) | 0 |
-| 40 samples at tt | 0.109 to 0.219 LSB (worst sample 8) | 0.253 to 0.324 LSB (worst sample 29) | 0 |
+| 40 samples at tt | 0.125 to 0.203 LSB (worst sample 36) | 0.254 to 0.317 LSB (worst sample 13) | 0 |
 
 The limits are 0.7 LSB for DNL and 1 LSB for INL. The three corners give the
 same figures because the kit's corners leave both the MIM capacitance and the
 extracted wiring capacitance unchanged. Passive corners (cap high and low) are
 crossings, which are not run yet. The mismatch samples draw the kit's MIM
-mismatch (0.47 % over the square root of the area) for every unit. Each of the
-43 runs takes about 0.5 s of CPU on one thread, and about 0.4 s of it is
-ngspice (`/usr/bin/time make bench-linearity` at tt, three runs, commit
-9894054).
+mismatch (0.47 % over the square root of the area) for every unit. On the DAC
+alone (commit 9894054) the samples gave 0.109 to 0.219 LSB of DNL. The core's
+netlist holds its devices in another order, so the same seeds draw other
+values, and the spread of the two sets is alike. With one analysis a group,
+each of the 43 runs took about 29 s of CPU on one thread, 21 CPU-minutes in
+all (mtimes of the run folders of the signoff run above), of which the
+operating point of the whole core took about 1 s an analysis. With one
+analysis for all groups the 43 runs took 4.9 CPU-minutes in the clean-clone
+CI at commit 3e0d827 pinned to two cores, most of it reading the models and
+the netlist.
+
+The group weights of the core equal those of the routed DAC within 1e-8 of a
+unit (S3, the largest change, moved by -7e-9 units), so the core's wiring adds
+no coupling between a bottom plate and the top plate. Only the attenuation
+changes, from 0.9647 on the DAC to 0.9524 on the core. That is 275 fF more on
+the top plate, of which 44 fF is extracted wiring (the top-plate run to the
+comparator and the top switch) and the rest the gates of the comparator's
+input pair (8 fingers of 20 um by 0.35 um) and the top switch's drains.
 
 Every group is heavier than its unit count by the Magic fringe from its plates
 to the comb, about 0.88 fF a unit against 19.97 fF of MIM (the weights and
@@ -199,13 +246,17 @@ sit at 1.007 to 1.010 units and A2 and S2 at 141.93 units, so the small groups
 gain about 0.8 % against the large ones. That relative excess sets the INL at
 tt. Random MIM mismatch adds up to 0.08 LSB of DNL in the 40 samples.
 
-The weights are compared with a hand sum of the extracted capacitors (`make
-check-weights`, run by CI after signoff). For each group it adds the kit
+The weights are compared with a hand sum of the capacitors that signoff
+extracts from `sar10_dac` (`make check-weights`, run by CI after signoff). The
+core's netlist also holds the comparator's gates on the top plate, which have
+no hand value, so the sum is taken on the DAC, whose weights the core keeps.
+For each group it adds the kit
 formula of every MIM device, 2 fF/um2 over (3.01 + 0.15) um squared or 19.971
 fF, and the coupling capacitors from the group to `TOP`, and normalises by the
 sum over the groups (21364 fF). For A11 that is (19.971 + 1.107) fF / 21364 fF
 x 1024 = 1.0103 units, which the bench also gives. Every group agrees within
-0.0001 units against a limit of 0.01 units (commit 9894054).
+0.0001 units against a limit of 0.01 units (commit 9894054 on the DAC, and
+ac4cc6f with the weights of the core's tt run).
 
 The DNL is compared with an independent numpy model in
 `tests/test_linearity_model.py`, which imports neither `alrun.measure` nor the
@@ -588,6 +639,166 @@ needs a first pattern whose two sides close together on the extracted row at
 every corner, or one that closes the VREF side by design and bounds the top
 plate's rise, and edges from the logic model in place of the bench's.
 
+## Core
+
+![Layout of sar10_core](doc/sar10_core.png)
+
+*`sar10_core` with the instance names written over their blocks, in diff,
+poly, li1, met1 to met5 and capm. The picture is generated by
+`tools/core_picture.py` from `build/gds/sar10_core.gds` (`make picture`), and
+met5 is hatched so that the blocks under the shield stay visible.*
+
+`alrun/cells/core.py` draws the core. It places the block cells as
+instances, following the instance list in `alrun/cells/core_netlist.py`, and
+draws the wiring between them in its own top cell. The schematic
+`cells/sar10_core.spice` is written from the same list by
+`tools/core_schematic.py`. The core is 240.935 um wide and 309.770 um high,
+74634 um2, with a width of 0.778 of its height (`make picture` at commit
+ac4cc6f, which prints the bounding box of the top cell and of every
+instance). signoff's drc gives the same area as `sar10_core.area_um2`.
+
+| instance | cell | lower left (um) | upper right (um) |
+|---|---|---|---|
+| XBI | `bootstrap` | 0, 8 | 61.85, 85.54 |
+| XSW | `sar10_switches` | 75.85, 8 | 228.32, 85.015 |
+| XDAC | `sar10_dac` | 72.355, 95.015 | 240.935, 256 |
+| XBC | `bootstrap` | 0, 178.46 | 61.85, 256 |
+| XTS | `top_switch` | 83.695, 278.35 | 101.015, 286.98 |
+| XCMP | `sar_comparator` | 107.515, 260 | 137.405, 298.7 |
+| XDEC | `vcm_decap` | 143.405, 260 | 240.935, 308.57 |
+
+The switch row and the input bootstrap stand on a strip 8 um high along the
+lower edge, which carries the VSS bus, TRACKD and the stubs of the control
+ports. XBI is turned a quarter so that its pins face the row. The 14 um
+channel between them holds the vertical runs of TRACKD, the supplies, VIN,
+BOOT and VREF, and higher up those of VCM, SAMPLE and BOOTC. The array stands
+10 um above the switch row, on whole routing tracks, with the middle of its 22
+bottom-plate pins over the middle of the row's pins to the nearest track. XBC
+is turned like XBI and stands at the left edge beside the upper half of the
+array, level with its top. The top row stands 4 um above the array. XDEC ends at the
+array's right edge, and XCMP stands 6 um to its left. XTS is mirrored and sits
+left of the comparator with its TOP bar level with the comparator's INP.
+
+The ports are labelled on pin shapes at the edges of the top cell, in the
+order of the `.subckt` line of `cells/sar10_core.spice` (`PORTS` in
+`alrun/cells/core_netlist.py`). Layers and positions are read from the labels
+in the same GDS.
+
+| port | direction | layer | edge | x (um) | meaning |
+|---|---|---|---|---|---|
+| VIN | in | met4 | lower | 69.2 | analog input, sampled on the bottom plates |
+| VCM | in | met3 | upper | 139.805 | 0.6 V reference of the top plate and of the comparator's INN, decoupled by XDEC |
+| VREF | in | met4 | lower | 73.0 | DAC reference |
+| TRACK | in | met3 | lower | 77.845 | bottom plates follow VIN while high |
+| SAMPLE | in | met3 | upper | 69.5 | top plate held at VCM while high, through XBC and XTS |
+| CLKC | in | met3 | upper | 138.405 | comparator evaluates while high, resets while low |
+| ADD2 to ADD11 | in | met3 | lower | 91.285 (ADD2) to 148.245 (ADD11) | group k to VREF while high, in the hold phase |
+| SUB2 to SUB11 | in | met3 | lower | 165.525 (SUB11) to 220.565 (SUB2) | the same for the subtractor groups |
+| OUTP | out | met3 | upper | 135.025 | decision, high when the top plate is above VCM |
+| OUTN | out | met3 | upper | 109.895 | complement of OUTP, the logic model's `above` |
+| VDD | supply | met4 | lower | 67.0 | 1.2 V supply of the switch row and the comparator |
+| VDDB | supply | met4 | lower | 65.4 | 1.2 V supply of the two bootstrap circuits alone, so that the power row can count it |
+| VSS | supply | met1 | left, at the lower corner | 0 to 2 (y 0.8 to 2.8) | ground, on a bus along the whole lower edge |
+
+The pin shapes on the upper edge end at y = 309.57 um, 0.2 um under the
+cell's box, which the met3 runs of VCM, SAMPLE and CLKC reach by half their
+width. TOP is labelled on its riser without a pin shape, so it is a net of the
+top cell and not a port.
+
+The 22 bottom-plate nets are the only nets drawn by the router.
+`alrun.route.Router` routes them on met1 (across) and met2 (along) in the
+10 um channel between the switch row and the array. Each net runs from its
+group's met2 pin on the array's lower edge to a via2 landing above the
+matching switch pin, and a met3 stub joins the landing to the pin. The router
+is given every met1 and met2 shape that `core.py` has drawn before it as a
+blockage, and the array's met2 stubs as well. `core.py` draws every other net
+by hand as straight runs and via stacks:
+
+- VSS runs on the met1 bus along the lower edge, on met4 up the channel to
+  both bootstraps, and on met3 across to the array's dummy ring.
+- VDD, VDDB, VIN, VREF and BOOT rise on met4 in the channel. VDD reaches the
+  switch row on met2 and drops onto the top side of the comparator's latch
+  ring from a met4 track over the top row. VDDB feeds only the two
+  bootstraps.
+- TOP rises on met4 from the comb's join bar, 3 um under the array's upper
+  edge, beside the comparator to the height of INP, where a met4 run joins
+  INP and the TOP bar of XTS. The array's own TOP pin is not used. A met5
+  sheet on VSS spans the top row from XTS to the right edge, from 1 um under
+  the array's upper edge to 0.5 um over the comparator, so that it covers
+  the riser, XTS and XCMP. Stacks from met1 to met5 beside XTS, XCMP and
+  XDEC tie it down.
+- VCM leaves XBC on met4 up the channel and crosses over XTS and XCMP on a
+  met4 track to the gap right of the comparator. There it drops to INN and
+  runs under XDEC to the capacitor's pin. The VCM bar of XTS rises to the
+  track on met3, and a met3 run goes up to the port.
+- BOOTC runs on met4 from XBC to the gate pin of XTS, and BOOT on met3 and
+  met4 from XBI into the switch row.
+- TRACKD runs on met2 under the switch row to the channel and on met3 up to
+  the EN pin of XBI.
+- SAMPLE, CLKC, OUTP and OUTN rise on met3 to the upper edge. CLKC leaves the
+  comparator's lower edge and runs up its right side.
+- TRACK and the ADD and SUB controls run on met3 straight down from the
+  switch row to the lower edge.
+
+### Kickback and conversions on the core
+
+`benches/kickback_core.sp` feeds the core's VCM port from the same 1 kOhm
+source as the comparator's bench, so the kick on INN now lands on XDEC. The
+deck samples once, holds every plate on its first pattern and clocks the
+comparator at the 12.5 ns cycle. Sampling leaves VCM about 19 mV low, because
+the top switch and its bootstrap draw charge from it, and VCM recovers through
+1 kOhm on about 32 pF with a 33 ns time constant. The twentieth comparison is
+measured for that reason, when the recovery moves VCM by less than 5 uV over a
+cycle. The figures below are from `signoff sim signoff/sar10.toml
+kickback_core` at commit 0047d66, and signoff prints them as the stretch rows
+`core_kickback_top` and `core_kickback_vcm`.
+
+| corner | kick on the top plate | kick on VCM | residual | comparator bench, INP / INN |
+|---|---|---|---|---|
+| tt | 13.2 mV | 4.6 mV | -2.4 uV | 8.0 / 152 mV |
+| ss_cold | 10.3 mV | 3.7 mV | -3.0 uV | 6.3 / 111 mV |
+| ff_hot | 15.7 mV | 5.5 mV | -1.0 uV | 9.6 / 208 mV |
+
+- The capacitor cuts the kick on VCM 30 to 38 times.
+- XDEC holds about 22.2 pF of MOS and 8.1 pF of MIM capacitance, and VCM
+  about 32 pF with its wiring. The charge that the pair takes from an input at
+  the clock edge is 122 to 199 fC by hand (its channel and overlap charge),
+  which over 32 pF is 3.8 to 6.2 mV, within 0.89 to 0.98 of the simulated
+  kick on VCM.
+- The kick on the top plate is higher than on the 21.4 pF of the comparator's
+  bench. At the 50 ps clock edge the bottom-plate switches cannot hold their
+  plates, so the plates follow the top plate by about half and the array acts
+  as about half its capacitance. Just before CLKC falls the top plate sits
+  3.8 to 6.3 mV under its rest value, as the whole array would give.
+- The schematic core at tt gives 22.2 mV on the top plate and 4.9 mV on VCM.
+  Its plate nets carry no wiring capacitance, so the plates follow the top
+  plate more closely.
+- The top plate and VCM carry the same charge on 22.7 pF and 32 pF, so the
+  difference of the two inputs moves by a few mV while the latch decides. The
+  move repeats at every comparison and acts as an offset, which the
+  conversion bench and the fft bench include.
+
+The conversion bench (`benches/conversions.py`, see `doc/conversions.rst`)
+runs outside CI on the schematic core or, with `--netlist`, on the extracted
+one. On the extracted core it finds the b(1) transition 11.3, 8.3 and 14.3 LSB
+under mid-scale at tt, ss_cold and ff_hot, every code within 1 LSB of its
+ideal value, and 376.7 uW from VDD, the bootstrap supply and VREF at ff_hot,
+over the 300 uW power row that the fft bench will judge.
+
+The conversion bench feeds VCM from an ideal source. With the kickback
+bench's 1 kOhm in series, the same five conversions of the extracted core at
+tt give 259, 459, 546 and 794 where the ideal source gives 211, 491, 551 and
+863. Sampling draws charge from VCM (see above), which recovers through
+1 kOhm on 32 pF with a 33 ns time constant, so the top plate samples a VCM
+other than the one the comparator later compares with. We have not split
+that error further. Through 100 Ohm they give 213, 491, 552 and 860, and
+through 10 Ohm 210, 490, 550 and 862, within 2 LSB of the ideal codes (the
+`codes` deck of the tt run, copied with a series resistor in the VCM source,
+commit 0047d66).
+The VCM generator that drives the core must therefore stay near 100 Ohm or
+less at the conversion rate. No row of the specification covers it, and it is
+not characterised at the other corners.
+
 ## SAR logic model
 
 `rtl/sar_logic.v` is a synchronous model of the binary-split switching
@@ -629,22 +840,25 @@ and a model whose TRACK, SAMPLE or CLKC is a cycle off.
 
 `python -m alrun.checks.centroid GDS CELL --bits N --jumps J` judges the
 centroid of every weight group on a drawn array (`make check-centroid` runs it
-on `cdac_example` and `sar10_dac`). `python -m alrun.checks.guard GDS CELL` finds every MOS gate
+on `cdac_example`, `sar10_dac` and, with `--array sar10_dac`, on the array
+placed in `sar10_core`). `python -m alrun.checks.guard GDS CELL` finds every MOS gate
 of a drawn cell and passes it only inside a closed p+ ring on VSS (nfet) or n+
 ring in nwell on VDD (pfet), the net read from the labels connected to the ring
 (`make check-guard` runs it on the four transistor cells, `sar_comparator`,
-`top_switch` and `sar10_switches`). `--wells CT,X` also accepts n+ rings on
-the named nets, for wells that are not on VDD, and `make check-guard` runs
-`bootstrap` so.
+`top_switch`, `sar10_switches` and `vcm_decap`). `--wells CT,X` also accepts
+n+ rings on the named nets, for wells that are not on VDD, and `make
+check-guard` runs `bootstrap` and `sar10_core` so.
 `python -m alrun.checks.shield GDS CELL` extracts the nets of a cell from its
 labels and passes it when every shape of the `TOP` net outside its capm lies
-under met5 of the VSS net (`make check-shield`). `python -m
+under met5 of the VSS net (`make check-shield` runs it on `sar10_dac` and on
+`sar10_core`, where it covers the run from the comb to the comparator). `python -m
 alrun.checks.coupling GDS CELL --bits N --jumps J` compares each group's
 coupling to `TOP` with its share of the total by unit count, from the area
 overlaps of the drawn layout or, with `--extracted NETLIST`, from the coupling
 capacitors of an extracted netlist, and fails a group more than 4 fF from its
-share (`make check-coupling`). The overlap table behind it is the router's
-report, `alrun.route.overlap`, which counts facing area layer pair by layer
+share (`make check-coupling` runs it on `sar10_dac` and `sar10_core`). The overlap table behind it is the router's
+overlap report, `alrun.route.overlap` (printed for the DAC by `make
+route-report`), which counts facing area layer pair by layer
 pair with every shape in between as a screen, and the area capacitance of the
 kit's Magic tech file. Sidewall and fringe capacitance are not in it. `make
 checks` runs all four, and CI runs it after the build. CI also runs `make
@@ -674,6 +888,7 @@ expects a check to fail:
 | off_centroid | one A2 unit of the sar10 placement changes places with its right-hand neighbour | `make check-centroid` |
 | guard_ring_deleted | `nfet_finger` is drawn without its p+ ring | `make check-guard` |
 | top_bottom_short | a via3 and a met4 strap join one A7 bottom plate of `sar10_dac` to the comb | lvs of `sar10_dac` |
+| top_bottom_short_core | the same short drawn in the top cell of `sar10_core` over its placed array | lvs of `sar10_core` |
 | j3_half | A3 and S3 of `sar10_dac` are drawn with 86 units each in the layout and the schematic, and their other units join AU and SU | spec row dnl (1.44 LSB at every corner, 282 missing codes) |
 | input_pair_half | the input pair of `sar_comparator` is drawn and netlisted with 10 um fingers in place of 20 um | spec row comparator_noise, and the 200 uV noise goal through `make check-goal-fault` (neither catches it, see Comparator) |
 
@@ -685,10 +900,11 @@ tracked in `doc/design_review.rst`.
 
 | bench | figure | what it does |
 |---|---|---|
-| `benches/linearity.py` | `linearity.dnl_lsb`, `linearity.inl_lsb` | 22 AC analyses of the extracted `sar10_dac` in one ngspice process, then the behavioural loop on a ramp of 64 points per LSB (see Linearity) |
+| `benches/linearity.py` | `linearity.dnl_lsb`, `linearity.inl_lsb` | two AC analyses of the extracted `sar10_core` in one ngspice process, then the behavioural loop on a ramp of 64 points per LSB (see Linearity) |
 | `benches/noise.py` | `noise.noise_uv`, `noise.decision_ns` | 2000 comparisons of the extracted `sar_comparator` with `trrandom` sources sized from the transient gm, and a probability-of-one fit (see Comparator) |
 | `benches/offset.py` | `offset.offset_mv` | one noiseless staircase from -20 to +20 mV in each mismatch sample |
 | `benches/kickback.sp` | `kickback.kick_uv` | disturbance of both inputs over one comparison, 21.4 pF on INP and 1 kOhm to VCM on INN |
+| `benches/kickback_core.sp` | `kickback_core.kick_inp_uv`, `kickback_core.kick_vcm_uv` | disturbance of the top plate and of VCM over one comparison in the core, 1 kOhm to VCM onto its decoupling capacitor |
 | `benches/tracking.sp`, `benches/tracking.py` | `tracking.hd2_dbc`, `tracking.hd3_dbc`, `tracking.boost_ratio`, `tracking.bootstrap_uw` | 64 coherent samples of the top plate through the extracted sampling network and array (see Sampling network and switches) |
 | `benches/bootstrap.sp`, `benches/bootstrap.py` | `bootstrap.first_ratio`, `bootstrap.oxide_margin_mv` | start from discharged boost capacitors and three conversions at the ends of the range, with the gate-oxide voltage of every transistor |
 | `benches/sampling.sp` | `sampling.ron_ohm`, `sampling.ron_ratio`, `sampling.hd2_hand_dbc` | resistance of all input switches at the delivered drive, at three inputs |
