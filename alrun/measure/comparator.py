@@ -2,14 +2,16 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass
-from statistics import NormalDist
 
 import numpy as np
+from scipy.optimize import minimize
+from scipy.stats import norm
 
 HIGH = 0.8  # of vdd
 LOW = 0.2  # of vdd
 ITERATIONS = 50
-STANDARD = NormalDist()
+STEP = 1e-10  # on the scaled input, where the parameters are near 1
+DECREMENT = 1e-12  # of the log-likelihood
 
 
 # INPUT CHECKS
@@ -130,15 +132,6 @@ class ProbitFit:
         return [(float(level), int(ones), int(total)) for level, ones, total in zip(self.levels, self.ones, self.totals)]
 
 
-def _normal(z: np.ndarray) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
-    """Phi(z), 1 - Phi(z) and the density of the standard normal."""
-    # 1 - Phi is taken from erfc rather than from 1 - erf to keep its upper tail accurate
-    below = np.array([0.5 * math.erfc(-x / math.sqrt(2)) for x in z])
-    above = np.array([0.5 * math.erfc(x / math.sqrt(2)) for x in z])
-    density = np.exp(-0.5 * z * z) / math.sqrt(2 * math.pi)
-    return below, above, density
-
-
 class _Likelihood:
     """Log-likelihood of P(1) = Phi(a + b x) over grouped decisions, with x the scaled input."""
 
@@ -147,24 +140,20 @@ class _Likelihood:
         self.ones = ones
         self.zeros = totals - ones
 
-    def _z(self, params: np.ndarray) -> np.ndarray:
-        # Clip z so that the tail ratios below never divide zero by zero. Beyond 30 the
-        # terms they weight are below 1e-190 and do not move the fit.
-        return np.clip(params[0] + params[1] * self.x, -30.0, 30.0)
-
     def value(self, params: np.ndarray) -> float:
         z = params[0] + params[1] * self.x
-        below, above, _ = _normal(z)
-        with np.errstate(divide="ignore", invalid="ignore"):
-            terms = np.where(self.ones > 0, self.ones * np.log(below), 0.0)
-            terms += np.where(self.zeros > 0, self.zeros * np.log(above), 0.0)
+        terms = np.where(self.ones > 0, self.ones * norm.logcdf(z), 0.0)
+        terms += np.where(self.zeros > 0, self.zeros * norm.logsf(z), 0.0)
         return float(terms.sum())
 
     def derivatives(self, params: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
-        z = self._z(params)
-        below, above, density = _normal(z)
-        rise = density / below
-        fall = density / above
+        z = params[0] + params[1] * self.x
+
+        # The tail ratios are taken from the logs so that they stay finite far out in either tail.
+        density = norm.logpdf(z)
+        rise = np.exp(density - norm.logcdf(z))
+        fall = np.exp(density - norm.logsf(z))
+
         first = self.ones * rise - self.zeros * fall
         second = -self.ones * rise * (z + rise) - self.zeros * fall * (fall - z)
         basis = np.stack([np.ones_like(self.x), self.x])
@@ -175,8 +164,7 @@ class _Likelihood:
 
 def _start(x: np.ndarray, ones: np.ndarray, totals: np.ndarray) -> np.ndarray:
     """Weighted straight line through the empirical probits of each level."""
-    fractions = (ones + 0.5) / (totals + 1.0)
-    probits = np.array([STANDARD.inv_cdf(fraction) for fraction in fractions])
+    probits = norm.ppf((ones + 0.5) / (totals + 1.0))
     slope, intercept = np.polyfit(x, probits, 1, w=np.sqrt(totals))
     if slope <= 0:
         return np.array([0.0, 1.0])
@@ -184,26 +172,27 @@ def _start(x: np.ndarray, ones: np.ndarray, totals: np.ndarray) -> np.ndarray:
 
 
 def _maximise(likelihood: _Likelihood, params: np.ndarray) -> np.ndarray:
-    current = likelihood.value(params)
-    for _ in range(ITERATIONS):
-        gradient, hessian = likelihood.derivatives(params)
-        step = np.linalg.solve(hessian, -gradient)
-        decrement = float(gradient @ step)
-        if decrement < 1e-12 * (1.0 + abs(current)):
-            return params
+    result = minimize(
+        lambda trial: -likelihood.value(trial),
+        params,
+        method="Newton-CG",
+        jac=lambda trial: -likelihood.derivatives(trial)[0],
+        hess=lambda trial: -likelihood.derivatives(trial)[1],
+        options={"maxiter": ITERATIONS, "xtol": STEP},
+    )
+    if result.success:
+        return result.x
+    if result.status == 1:
+        raise ValueError(f"probit fit did not converge in {ITERATIONS} iterations")
 
-        # step halving
-        fraction = 1.0
-        while True:
-            trial = params + fraction * step
-            value = likelihood.value(trial)
-            if value >= current:
-                break
-            fraction /= 2
-            if fraction < 1e-9:
-                raise ValueError("probit fit stalled before it converged")
-        params, current = trial, value
-    raise ValueError(f"probit fit did not converge in {ITERATIONS} iterations")
+    # Close to the optimum of a large record the line search can no longer see the likelihood rise,
+    # so Newton-CG ends on a loss of precision. Its point is kept when the Newton decrement left is negligible.
+    if result.status == 2:
+        gradient, hessian = likelihood.derivatives(result.x)
+        decrement = float(gradient @ np.linalg.solve(-hessian, gradient))
+        if decrement < DECREMENT * (1.0 + abs(likelihood.value(result.x))):
+            return result.x
+    raise ValueError(f"probit fit stalled before it converged: {result.message}")
 
 
 def probit_fit(inputs, decisions) -> ProbitFit:

@@ -4,6 +4,7 @@ import pathlib
 from dataclasses import dataclass
 
 import numpy as np
+from spicelib import RawRead, SpiceReadException
 
 from alrun.spice import joined_lines
 
@@ -37,42 +38,38 @@ class Stress:
 
 
 # RAW FILES
+# spicelib raises a plain KeyError, ValueError or IndexError on a garbled header besides its own exception.
+UNREADABLE = (SpiceReadException, KeyError, ValueError, IndexError, NotImplementedError, OSError)
+
+
 def read_raw(path: pathlib.Path) -> tuple[list[str], np.ndarray]:
     """Vector names and data (points x vectors) of a real ngspice binary raw file with one plot."""
     if not path.is_file():
         raise OxideError(f"raw file {path} does not exist")
-    blob = path.read_bytes()
-    marker = blob.find(b"Binary:\n")
-    if marker < 0:
-        raise OxideError(f"{path} is not a binary raw file")
-    header = blob[:marker].decode("ascii", errors="replace").splitlines()
-    fields, names, reading = {}, [], False
-    for line in header:
-        if reading:
-            words = line.split()
-            if len(words) >= 2 and words[0].isdigit():
-                names.append(words[1].lower())
-                continue
-            reading = False
-        if line.startswith("Variables:"):
-            reading = True
-            continue
-        key, _, value = line.partition(":")
-        fields[key.strip()] = value.strip()
+
+    # The dialect is named because an ngspice older than 44 writes no Command line to detect it from.
     try:
-        count = int(fields["No. Variables"])
-        points = int(fields["No. Points"])
-    except (KeyError, ValueError):
-        raise OxideError(f"{path} has no readable variable or point count") from None
-    if "complex" in fields.get("Flags", ""):
+        raw = RawRead(path, traces_to_read=None, dialect="ngspice", verbose=False)
+    except UNREADABLE as error:
+        raise OxideError(f"{path} is not a readable raw file: {error}") from None
+    if raw.get_nr_plots() == 0 or raw.raw_type != "binary:":
+        raise OxideError(f"{path} is not a binary raw file")
+    if "complex" in raw.get_raw_property("Flags").lower():
         raise OxideError(f"{path} holds complex data")
-    if len(names) != count:
-        raise OxideError(f"{path} names {len(names)} vectors, its header says {count}")
-    body = blob[marker + len(b"Binary:\n"):]
-    expected = 8 * count * points
-    if len(body) < expected:
-        raise OxideError(f"{path} is cut short: {len(body)} bytes of data, {expected} expected")
-    data = np.frombuffer(body[:expected], dtype="<f8").reshape(points, count)
+    names = [name.lower() for name in raw.get_trace_names()]
+    if len(names) != raw.nVariables:
+        raise OxideError(f"{path} names {len(names)} vectors, its header says {raw.nVariables}")
+    if len(set(names)) != len(names):
+        raise OxideError(f"{path} names a vector twice")
+
+    # data
+    try:
+        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
+        data = np.column_stack([np.asarray(raw.get_wave(index), dtype=float) for index in range(len(names))])
+    except UNREADABLE as error:
+        raise OxideError(f"{path} is cut short or garbled: {error}") from None
+    if data.shape != (raw.nPoints, len(names)):
+        raise OxideError(f"{path} gave {data.shape[0]} points of {data.shape[1]} vectors, its header says {raw.nPoints} of {len(names)}")
     if not np.all(np.isfinite(data)):
         raise OxideError(f"{path} holds a value that is not finite")
     return names, data
