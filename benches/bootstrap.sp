@@ -64,9 +64,6 @@ CTOP TOP 0 50f
 
 .csparam full = {vdd}
 
-
-* KLU gives every printed figure of this deck unchanged at tt, in less CPU time
-.options klu
 .control
 set num_threads=1
 tran 5p 762.5n 0 500p

@@ -163,14 +163,19 @@ def read_waveforms(path: pathlib.Path, count: int) -> tuple[np.ndarray, ...]:
     return (data[:, 0],) + tuple(data[:, 2 * k + 1] for k in range(count))
 
 
-def transient(lines: list[str], tran: str, vectors: list[str], workdir: pathlib.Path, stem: str) -> tuple[np.ndarray, ...]:
-    """Run the deck's transient on one thread and read the vectors back on the print step."""
+def transient(lines: list[str], tran: str, vectors: list[str], workdir: pathlib.Path, stem: str, seed: int | None = None) -> tuple[np.ndarray, ...]:
+    """Run the deck's transient on one thread and read the vectors back on the print step.
+
+    A seed restarts the random sources of the transient only, after the netlist and any mismatch
+    have been read with the run's own seed.
+    """
     names = " ".join(f"v({vector})" for vector in vectors)
     lines = lines + [
         f".save {names}",
         tran,
         ".control",
         "set num_threads=1",
+        *([f"setseed {seed}"] if seed is not None else []),
         "run",
         f"linearize {names}",
         f"wrdata {stem}.txt {names}",

@@ -36,7 +36,6 @@ CON OUTN 0 5f
 * and VCM recovers through 1 kOhm on about 32 pF (33 ns). That recovery would move VCM by 2.3 mV during the
 * third comparison, so the twentieth is measured, from just before CLKC rises at 297.5 ns to just before
 * the next rise, when the recovery over one cycle is under 5 uV.
-.options klu
 .tran 10p 310n 0 100p
 .meas tran top_rest find v(xcore.top) at=297.45n
 .meas tran top_high max v(xcore.top) from=297.45n to=309.95n

@@ -1,8 +1,10 @@
 from __future__ import annotations
 
 import math
+import os
 import pathlib
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -55,6 +57,10 @@ HOLD = 100e-12
 LEVELS_UV = (-600, -400, -250, -150, -50, 50, 150, 250, 400, 600)
 REPEATS = 200
 ORDER_SEED = 20261223
+# The decisions run in two parts side by side, which halves the wall time of a run on its own, as in
+# the faults check, where signoff runs the corners of a fault one after another.
+PARTS = 2
+PART_SEED_STEP = 1000003
 # A comparison still undecided when it is read is left out of the fit and counted. Near the
 # offset at ss_cold this happened once in 2000 comparisons; many more point at a fault.
 UNDECIDED_LIMIT = 10
@@ -149,6 +155,8 @@ def noise_check(header, workdir, device: Device, nodes: dict[str, float], gm: fl
     lines = [
         "* one input transistor at the integration-phase bias",
         f".include {header}",
+        # The header selects KLU, under which ngspice refuses .noise, so this deck goes back to Sparse 1.3
+        ".options sparse",
         f"VD ND 0 {nodes['drain']}",
         f"VG NG 0 {nodes['gate']} ac 1",
         f"VS NS 0 {nodes['source']}",
@@ -200,16 +208,32 @@ def level_order() -> np.ndarray:
     return np.random.default_rng(ORDER_SEED).permutation(levels)
 
 
-def noise_run(header, netlist_text: str, workdir, vdd: float, evaluate: float) -> tuple[np.ndarray, np.ndarray]:
-    levels = level_order()
-    noisy = workdir / "noisy.spice"
-    noisy.write_text(netlist_text)
+def noise_part(header, noisy: pathlib.Path, workdir, vdd: float, evaluate: float, levels: np.ndarray, stem: str, seed: int | None) -> np.ndarray:
     lines = deck_head("sar_comparator: decisions with transient noise sources", header, noisy, vdd)
     lines += [f"VIN INP 0 pwl({staircase(VCM + levels, evaluate, RESET)})", clock_source(vdd, evaluate, RESET)]
     tran = f".tran {HOLD / 2} {len(levels) * (evaluate + RESET)} 0 {HOLD}"
-    time, outp, outn = transient(lines, tran, ["outp", "outn"], workdir, "noise")
+    time, outp, outn = transient(lines, tran, ["outp", "outn"], workdir, stem, seed)
     instants = sample_instants(evaluate, RESET, len(levels))
-    return levels, comparator.read_decisions(instants, time, outp, outn, vdd)
+    return comparator.read_decisions(instants, time, outp, outn, vdd)
+
+
+def noise_run(header, netlist_text: str, workdir, vdd: float, evaluate: float, seed: int) -> tuple[np.ndarray, np.ndarray]:
+    """Decisions of every level, in PARTS ngspice runs side by side.
+
+    The first part draws its noise with the run's seed and each later one restarts the sources
+    with a seed of its own, so that no two parts repeat the same noise.
+    """
+    levels = level_order()
+    noisy = workdir / "noisy.spice"
+    noisy.write_text(netlist_text)
+    parts = np.array_split(levels, PARTS)
+    with ThreadPoolExecutor(PARTS) as pool:
+        runs = [
+            pool.submit(noise_part, header, noisy, workdir, vdd, evaluate, part, "noise" if index == 0 else f"noise_{index}", None if index == 0 else seed + index * PART_SEED_STEP)
+            for index, part in enumerate(parts)
+        ]
+        found = [run.result() for run in runs]
+    return levels, np.concatenate(found)
 
 
 def decided(levels: np.ndarray, found: np.ndarray) -> tuple[np.ndarray, np.ndarray, int]:
@@ -267,7 +291,8 @@ def main(argv=None) -> int:
         check = noise_check(header, workdir, reference, bias.nodes, bias.gm[reference.name], temp)
         if abs(check.ratio - 1) > NOISE_CHECK_LIMIT:
             raise BenchError(f".noise gives {check.ratio:.3f} times the sized drain noise density of {reference.name}, outside {NOISE_CHECK_LIMIT:.0%}")
-        levels, found = noise_run(header, noisy_netlist(netlist, devices, bias.gm, check.gamma, temp), workdir, vdd, evaluate)
+        seed = int(os.environ.get("SIGNOFF_SEED", "1"))
+        levels, found = noise_run(header, noisy_netlist(netlist, devices, bias.gm, check.gamma, temp), workdir, vdd, evaluate, seed)
         levels, decisions, undecided = decided(levels, found)
         fit = comparator.probit_fit(levels, decisions)
     except (BenchError, ValueError) as error:

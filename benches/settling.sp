@@ -47,9 +47,6 @@ VDS6 DS6 VREF -1m
 XR6A DS6 VSS VREF VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35
 XR6B DS6 VSS VREF VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35
 
-
-* KLU gives every printed figure of this deck unchanged at tt, in less CPU time
-.options klu
 .control
 set num_threads=1
 op

@@ -38,9 +38,6 @@ XDAC TOP A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 AU SU V
 * comparator input and its share of the top-plate wire
 CTOP TOP 0 50f
 
-
-* KLU gives every printed figure of this deck unchanged at tt, in less CPU time
-.options klu
 .control
 set num_threads=1
 * A 2 ns step limit gives HD2 within 0.1 dB of a 1 ns limit on the extracted cells at tt, in
