@@ -10,9 +10,9 @@ SOURCES := $(shell find alrun -name '*.py')
 SAR10_JUMPS := 512,142,172,79,57,30,16,8,4,2,1
 EXAMPLE_JUMPS := 8,3,2,1,1
 
-.PHONY: all gds setup test signoff demo bench-linearity bench-noise bench-offset post-tracking post-bootstrap post-settling checks check-centroid check-guard check-shield check-coupling check-coupling-extracted check-weights check-noise-hand check-hd2-hand check-goal-fault route-report picture schematics clean
+.PHONY: all gds setup test signoff demo bench-linearity bench-noise bench-fft bench-offset fft-full post-tracking post-bootstrap post-settling checks check-centroid check-guard check-shield check-coupling check-coupling-extracted check-weights check-noise-hand check-power-hand check-hd2-hand check-goal-fault route-report picture schematics clean
 
-all: gds build/sar_logic.vvp
+all: gds build/sar_logic.vvp build/sar_clocked.vvp
 
 # SET-UP
 $(VENV)/.installed: pyproject.toml
@@ -38,27 +38,34 @@ build/sar_logic.vvp: rtl/sar_logic.v
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
+# the same model with its own clock, for the fft bench
+build/sar_clocked.vvp: benches/sar_clocked.v rtl/sar_logic.v
+	mkdir -p build
+	iverilog -g2012 -o $@ benches/sar_clocked.v rtl/sar_logic.v
+
 # CHECKS
+# The layout checks read the GDS as built and do not rebuild it (order-only), so that a fault build can
+# remake the one cell it patches and leave the others; make all remakes whatever is stale.
 test: setup
 	$(VENV)/bin/python -m pytest -q tests
 
-check-centroid: gds
+check-centroid: | $(GDS)
 	$(PYTHON) -m alrun.checks.centroid build/gds/sar10_dac.gds sar10_dac --bits 10 --jumps $(SAR10_JUMPS)
 	$(PYTHON) -m alrun.checks.centroid build/gds/cdac_example.gds cdac_example --bits 4 --jumps $(EXAMPLE_JUMPS) --off-centre AU,SU
 	$(PYTHON) -m alrun.checks.centroid build/gds/sar10_core.gds sar10_core --bits 10 --jumps $(SAR10_JUMPS) --array sar10_dac
 
 # the boost capacitor's well is on X and the well of XP2 and XP3 on CT, both off VDD; in the core
 # the bootstrap rings carry the bootstrap's own VDD label although their net is VDDB
-check-guard: gds
+check-guard: | $(GDS)
 	set -e; for cell in $(RINGED); do $(PYTHON) -m alrun.checks.guard build/gds/$$cell.gds $$cell; done
 	$(PYTHON) -m alrun.checks.guard build/gds/bootstrap.gds bootstrap --wells CT,X
 	$(PYTHON) -m alrun.checks.guard build/gds/sar10_core.gds sar10_core --wells CT,X
 
-check-shield: gds
+check-shield: | $(GDS)
 	$(PYTHON) -m alrun.checks.shield build/gds/sar10_dac.gds sar10_dac
 	$(PYTHON) -m alrun.checks.shield build/gds/sar10_core.gds sar10_core
 
-check-coupling: gds
+check-coupling: | $(GDS)
 	$(PYTHON) -m alrun.checks.coupling build/gds/sar10_dac.gds sar10_dac --bits 10 --jumps $(SAR10_JUMPS)
 	$(PYTHON) -m alrun.checks.coupling build/gds/sar10_core.gds sar10_core --bits 10 --jumps $(SAR10_JUMPS)
 
@@ -75,6 +82,11 @@ check-weights:
 # compares the tt noise figure with the bench's own hand estimate, so it runs after signoff
 check-noise-hand:
 	$(PYTHON) -m alrun.checks.noise_hand build/signoff/sar10/spec/noise/tt/command.log
+
+# compares the tt power of the fft bench with the VREF energy of its inputs and C V^2 f of the comparator
+# and switch drivers, so it runs after signoff
+check-power-hand:
+	$(PYTHON) -m alrun.checks.power_hand build/signoff/sar10/spec/fft/tt/command.log build/signoff/sar10/spec/fft/tt/fft_record.csv
 
 # compares the tt HD2 of the tracking bench with omega delta-tau / 4 from the sampling bench, so it runs after signoff
 check-hd2-hand:
@@ -97,6 +109,10 @@ bench-linearity:
 bench-noise:
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/noise.py
 
+# the fft bench at SIGNOFF_FS, with the sine at SIGNOFF_AMPL_DBFS
+bench-fft: build/sar_clocked.vvp
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/fft.py
+
 bench-offset:
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/offset.py
 
@@ -109,6 +125,16 @@ post-bootstrap:
 
 post-settling:
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/settling.py
+
+# FULL FORM
+# 128 samples of 63 cycles in four ngspice runs side by side, on the netlist and header of the last sign-off
+CORNER ?= tt
+fft-full: build/sar_clocked.vvp
+	SIGNOFF_VDD=$$(sed -n 's/^.param vdd=//p' build/signoff/sar10/spec/fft/$(CORNER)/header.spice) \
+	SIGNOFF_TEMP=$$(sed -n 's/^.temp //p' build/signoff/sar10/spec/fft/$(CORNER)/header.spice) \
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/fft.py --samples 128 --cycles 63 --workers 4 \
+	  --header build/signoff/sar10/spec/fft/$(CORNER)/header.spice --netlist build/signoff/sar10/netlists/sar10_core.spice \
+	  --workdir build/fft-full/$(CORNER)
 
 route-report: setup
 	$(PYTHON) -m alrun.cells.dac --report

@@ -2,6 +2,7 @@ from __future__ import annotations
 
 import math
 import pathlib
+from typing import NamedTuple
 
 import numpy as np
 
@@ -95,3 +96,64 @@ def value_at(time: np.ndarray, values: np.ndarray, instants) -> np.ndarray:
     if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
         raise SpectrumError(f"an instant lies outside the waveform's {time[0]:.4g} to {time[-1]:.4g} s")
     return np.interp(instants, time, values)
+
+
+# SNDR OF A COHERENT RECORD
+class Tone(NamedTuple):
+    signal: float  # power of the fundamental
+    error: float  # power of every bin but DC and the fundamental
+    spur: float  # power of the largest of those bins
+    spur_bin: int
+
+    @property
+    def sndr_db(self) -> float:
+        return power_ratio_db(self.signal, self.error)
+
+    @property
+    def sfdr_db(self) -> float:
+        return power_ratio_db(self.signal, self.spur)
+
+
+def power_ratio_db(signal: float, *errors: float) -> float:
+    """Signal power over the sum of error powers, in dB."""
+    values = [signal, *errors]
+    if not all(math.isfinite(value) and value >= 0 for value in values):
+        raise SpectrumError(f"powers {values} are not all finite and non-negative")
+    total = sum(errors)
+    if signal <= 0 or total <= 0:
+        raise SpectrumError(f"no ratio of a signal power {signal} to an error power {total}")
+    return 10 * math.log10(signal / total)
+
+
+def enob(sndr_db: float) -> float:
+    return (sndr_db - 1.76) / 6.02
+
+
+def tone(samples, cycles: int) -> Tone:
+    """Powers of a coherently sampled tone of `cycles` cycles, by Parseval, with DC left out."""
+    data = _samples(samples)
+    count = data.size
+    _checked_tone(cycles, count)
+    spectrum = np.fft.rfft(data - data.mean())
+    power = 2 * np.abs(spectrum) ** 2 / count**2
+    if count % 2 == 0:
+        power[-1] /= 2
+    signal = float(power[cycles])
+    rest = power.copy()
+    rest[0] = rest[cycles] = 0
+    spur_bin = int(np.argmax(rest))
+    return Tone(signal, float(rest.sum()), float(rest[spur_bin]), spur_bin)
+
+
+def sine_fit(samples, cycles: int) -> tuple[float, float, float]:
+    """Mean, amplitude and phase of the sine of `cycles` cycles that fits the record best (least squares).
+
+    The fitted record is mean + amplitude * sin(2 pi cycles n / count + phase).
+    """
+    data = _samples(samples)
+    count = data.size
+    _checked_tone(cycles, count)
+    angle = 2 * np.pi * cycles * np.arange(count) / count
+    basis = np.column_stack([np.ones(count), np.sin(angle), np.cos(angle)])
+    (mean, sine, cosine), *_ = np.linalg.lstsq(basis, data, rcond=None)
+    return float(mean), float(math.hypot(sine, cosine)), float(math.atan2(cosine, sine))

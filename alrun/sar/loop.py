@@ -42,8 +42,8 @@ class SplitArray:
         scale = 2 ** self.plan.n_bits
         return {g: f * scale for g, f in self.fractions.items()}
 
-    def convert(self, vin) -> np.ndarray:
-        """Codes of the inputs vin, in LSB of the full scale 2^N, through the redundant search.
+    def decisions(self, vin) -> np.ndarray:
+        """Decisions b(1) .. b(M) for the inputs vin, in LSB of the full scale 2^N, stacked on a first axis.
 
         The first pattern puts SU and every subtractor group on VREF. Step k then
         moves A(k) up after a one or S(k) down after a zero, as Eq. (1) does with J.
@@ -52,13 +52,18 @@ class SplitArray:
         units = self.units()
         vin = np.asarray(vin, dtype=float)
         threshold = np.full(vin.shape, units["SU"] + sum(units[f"S{k}"] for k in range(2, plan.steps + 1)))
-        code = np.zeros(vin.shape, dtype=np.int64)
+        bits = np.zeros((plan.steps, *vin.shape), dtype=bool)
         for step in range(1, plan.steps + 1):
             if step > 1:
-                threshold = np.where(bit, threshold + units[f"A{step}"], threshold - units[f"S{step}"])
-            bit = vin > threshold
-            code += np.where(bit, plan.weights[step - 1], 0)
-        return code
+                threshold = np.where(bits[step - 2], threshold + units[f"A{step}"], threshold - units[f"S{step}"])
+            bits[step - 1] = vin > threshold
+        return bits
+
+    def convert(self, vin) -> np.ndarray:
+        """Codes of the inputs vin, in LSB of the full scale 2^N, through the redundant search."""
+        bits = self.decisions(vin)
+        weights = np.asarray(self.plan.weights, dtype=np.int64).reshape(-1, *([1] * (bits.ndim - 1)))
+        return (bits * weights).sum(axis=0)
 
 
 def ramp(n_bits: int, points_per_lsb: int) -> np.ndarray:

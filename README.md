@@ -14,10 +14,11 @@ Two commands set up everything on a fresh machine and do the work:
     make test     # runs the tests
 
 Both create a virtual environment in `.venv` and install the Python packages
-that alrun imports today, klayout, numpy and pytest, from PyPI.
+that alrun imports, klayout, numpy, scipy, spicelib and pytest, from PyPI.
+spicelib reads ngspice's raw files and scipy does the fits.
 `make all` only draws the layouts into `build/gds/` and compiles the SAR logic
-model into `build/sar_logic.vvp`, and `make signoff` runs the
-sign-off alone.
+model into `build/sar_logic.vvp` (and, with its own clock for the fft bench,
+`build/sar_clocked.vvp`), and `make signoff` runs the sign-off alone.
 
 ## Tools
 
@@ -799,6 +800,50 @@ The VCM generator that drives the core must therefore stay near 100 Ohm or
 less at the conversion rate. No row of the specification covers it, and it is
 not characterised at the other corners.
 
+## Coherent FFT
+
+`benches/fft.py` is a command bench on the extracted `sar10_core`. One
+ngspice run a corner converts a coherent sine of 11 cycles in 24 samples
+(fin/fs = 0.458) after one conversion of warm-up, at the {fs} and
+{ampl_dbfs} of the row that calls it, with `.options klu`. The SAR logic
+model runs through `d_cosim` inside `benches/sar_clocked.v`, which gives it
+its own clock, because the analog clock source of the conversion bench cost
+about a third of the CPU time in breakpoints. VCM is an ideal 0.6 V source.
+A second, short ngspice run (the linearity bench's AC analyses) gives the
+core's group weights and its top-plate attenuation.
+
+A 24-sample record holds only 12 magnitudes, so its plain FFT cannot judge
+56 dB. The printed `sndr_db` adds three error powers:
+
+- the static error of the behavioural loop with the core's extracted weights
+  over a 4096-sample coherent record (1877 cycles) at the amplitude and offset
+  of the transistor-level codes;
+- the dynamic excess, the variance of each transistor-level code less the
+  behavioural code of the same input, where the input's mean, amplitude and
+  phase are searched on a grid around a sine fit of the codes, so that an
+  offset, a gain error or a sampling delay adds nothing;
+- the comparator noise at the 250 uV row limit and the kT/C of the array
+  (1024 units of 19.97 fF), both referred to the input through the measured
+  attenuation. The transient has no device noise.
+
+The bench also prints the plain FFT figure (`sndr_plain_db`), the figure
+without the added noise (`sndr_noiseless_db`), the static figure alone, the
+excess and the power of every source. A source that takes current in counts
+as zero in `power_uw`. `fft_record.csv` in the run folder holds the codes,
+weights and alignment that every figure came from. The numpy model in
+`tests/enob_model.py`, which imports nothing of the project, recomputes SNDR
+and ENOB from such a record (`tests/test_enob_model.py`).
+
+`make check-power-hand` compares the tt power with a hand figure after
+signoff: the VREF energy of the converted inputs in the logic model's own
+sequence (`alrun.sar.energy`, 439 Cu VREF^2 a conversion for a ramp with one
+first pattern, 676 with the first pattern set twice as the model does),
+plus C V^2 f of the gates of the comparator (11 comparisons a conversion)
+and of the switch drivers (once a conversion), at 8.32 fF/um2. The two must
+agree within a factor of 2.
+
+The figures and the full form are in `doc/fft.rst`.
+
 ## SAR logic model
 
 `rtl/sar_logic.v` is a synchronous model of the binary-split switching
@@ -900,6 +945,7 @@ tracked in `doc/design_review.rst`.
 
 | bench | figure | what it does |
 |---|---|---|
+| `benches/fft.py` | `fft.sndr_db`, `fft.fin_ratio`, `fft.power_uw`, `fft10.sndr_db` | 24 transistor-level conversions of a coherent sine by the extracted `sar10_core` after one warm-up, with the SNDR built from a long behavioural record, the dynamic excess and the added noise (see Coherent FFT) |
 | `benches/linearity.py` | `linearity.dnl_lsb`, `linearity.inl_lsb` | two AC analyses of the extracted `sar10_core` in one ngspice process, then the behavioural loop on a ramp of 64 points per LSB (see Linearity) |
 | `benches/noise.py` | `noise.noise_uv`, `noise.decision_ns` | 2000 comparisons of the extracted `sar_comparator` with `trrandom` sources sized from the transient gm, and a probability-of-one fit (see Comparator) |
 | `benches/offset.py` | `offset.offset_mv` | one noiseless staircase from -20 to +20 mV in each mismatch sample |
