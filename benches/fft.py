@@ -75,6 +75,8 @@ def deck(header: pathlib.Path, netlist: pathlib.Path, logic: pathlib.Path, vdd: 
         ".options klu",
         ".control",
         "set num_threads=1",
+        # only the currents are kept, so that memory does not grow with every node at every timepoint
+        f"save {' '.join(f'i({source})' for source in SOURCES.values())}",
         f"tran 5p {stop:.9g} 0 1n",
         *[f"meas tran current_{name} avg i({source}) {measured}" for name, source in SOURCES.items()],
         ".endc",

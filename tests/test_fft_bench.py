@@ -35,6 +35,7 @@ def test_deck_converts_a_sine_with_klu_and_the_clocked_logic():
     assert "pulse(" not in text  # no analog clock
     assert f"XCORE {' '.join(core_netlist.PORTS)} {core_netlist.CELL}" in text
     assert "tran 5p 5.0125e-06 0 1n" in text
+    assert "save i(VDD) i(VDDB) i(VREF) i(VCM)" in text
     for name in ("vdd", "vddb", "vref", "vcm"):
         assert f"meas tran current_{name} avg i({bench.SOURCES[name]}) from=2e-07 to=5e-06" in text
 
