@@ -69,7 +69,9 @@ Input codes are in LSB of the 1024 full scale (VREF = VDD):
 Extracted core
 --------------
 
-We ran the same bench on the extracted ``sar10_core`` at commit 4960105. The
+We ran the same bench on the extracted ``sar10_core`` at commit 4960105, a commit of a
+session whose commits did not land. That session's last tree was recommitted as
+ac26e86 to 0472027, and these runs have not been repeated on it. The
 netlist was made by ``signoff run`` on the working tree of that commit, whose
 GDS equals the committed one, and copied out of the run folder, which every
 signoff run empties. It contains the kit devices of every block and of the VCM

@@ -58,8 +58,11 @@ Findings
        tracking and in the first tracking phase from a discharged capacitor.
        Figures, commands and the commit are in README (Sampling network and
        switches), and the tracking bench at two crossings is in
-       ``doc/crossings.rst``. Not built yet: ``fft`` at ss_cold and the
-       crossings of the other benches.
+       ``doc/crossings.rst``. The ``fft`` bench gives SFDR of 65.8 dB at
+       ss_cold and SNDR of 55.93 dB, a miss of 0.07 dB, with three of 24
+       codes one off the behavioural codes, two of them where the sine is
+       steepest (``doc/fft.rst``). Not built yet: the crossings of the other
+       benches.
    * - DR-3
      - Injecting the step-1 error by moving VCM drops the comparator reference
        to 0.366 V at -200 LSB. The comparator then makes no decision in 100 ns
@@ -82,8 +85,12 @@ Findings
      - The fft post script adds comparator noise at the row limit, referred
        through the measured top-plate attenuation, and kT/C noise. One
        characterisation run with ``trrandom`` sources in the core checks this.
-     - Not built yet: the fft post-script test and the tt characterisation run
-       (benches and characterisation steps).
+     - ``alrun.measure.fft.added_noise_lsb2`` adds both, and
+       ``tests/test_fft_measure.py`` checks it against a hand figure and checks
+       that the added power lowers the SNDR by its share. The fft bench prints
+       the figure with and without it: 2.0 dB at tt and 1.0 dB at ss_cold
+       and ff_hot (``doc/fft.rst``). The ``trrandom`` run at tt is in
+       ``doc/fft.rst`` (Added noise against trrandom).
    * - DR-5
      - The top-plate switch leaves 10 to 12 LSB of offset, so b(1) flips near
        code 501. A carry bench stepping around the nominal transitions would
@@ -119,8 +126,7 @@ Findings
        the extracted core. The ``linearity`` bench turns the extracted
        coupling of the core into weights and DNL: 0.141 LSB DNL and 0.274 LSB
        INL at every corner, and at most 0.203 LSB DNL and 0.317 LSB INL over
-       the 40 mismatch samples (``signoff run signoff/sar10.toml -v``, commit
-       9843b94). The core's weights equal the routed DAC's within 1e-8 of a
+       the 40 mismatch samples (clean-clone CI at commit 0472027). The core's weights equal the routed DAC's within 1e-8 of a
        unit. ``make check-weights`` holds them to a hand sum of the DAC's
        extracted capacitors.
    * - DR-7
@@ -151,10 +157,11 @@ Findings
        ``linearity`` bench runs one ngspice process of 22 AC analyses for
        each corner and sample, 46 runs with the j3_half fault. On the
        extracted core it reads every weight from one AC analysis by
-       reciprocity, and the 43 runs of the spec rows take 4.9 CPU-minutes
-       (mtimes of the run folders of the clean-clone CI at commit 3e0d827),
+       reciprocity, and the 43 runs of the spec rows take 4.0 CPU-minutes
+       (mtimes of the run folders of the clean-clone CI at commit 0472027),
        against the 8 CPU-minutes of its line in the plan. With one analysis
-       a group they took 21 CPU-minutes (commit 9843b94). The
+       a group they took 21 CPU-minutes (commit 9843b94 of a session whose
+       commits did not land). The
        ``noise`` bench takes 4.3, 6.7 and 4.4 CPU-minutes at tt, ss_cold
        and ff_hot (``/usr/bin/time signoff sim signoff/sar10.toml noise
        --corner C``, commit e4840cd), so with the three runs of the
@@ -171,8 +178,8 @@ Findings
        CPU-minutes against 4.3 at 1 ns, with HD2 within 0.1 dB, each pinned
        to a core of its own (README, Sampling network and switches, run
        folder of the CI run at 85af110). The plan's table has no line for
-       them. The fft, carry and step1 benches are not
-       built yet.
+       them. The CPU-minutes of every bench in CI are in README (Benches). The
+       carry and step1 benches are not built yet.
    * - DR-9
      - Power counted VCM with its sign. At ff_hot the first conversions drew
        309.5 uW from VDD, the bootstrap supply and VREF, and VCM took 19.6 uW
@@ -185,12 +192,17 @@ Findings
        apart, the energy bench gives the ideal figure, and a power study finds
        and cuts the excess. A project target of 270 uW at every corner, held
        by a goal once met.
-     - ``benches/conversions.py``, which runs outside signoff, prints every
-       source apart (``supply_uw``, ``boost_uw``, ``reference_uw``,
-       ``common_uw``), but its ``power_uw`` still adds VCM with its sign. Not
-       built yet: the power figure of the ``fft`` bench with a sinking source
-       counted as zero, the test in which such a source adds nothing, the
-       ``energy`` bench, the power study and the 270 uW goal (benches step).
+     - The ``fft`` bench prints every source apart and counts a source that
+       takes current in as zero (``alrun.measure.fft.source_power``,
+       ``tests/test_fft_measure.py::test_a_sinking_source_adds_nothing``). It
+       gives 246.9, 212.2 and 363.2 uW at tt, ss_cold and ff_hot, so the power
+       row fails at ff_hot (``doc/fft.rst``). ``make check-power-hand``
+       compares the tt figure with the VREF energy of the converted inputs
+       (``alrun.sar.energy``, 439 Cu VREF^2 a conversion for a ramp, as the
+       hand figure) and C V^2 f of the comparator and drivers. Not built yet:
+       the ``energy`` bench, the power study and the 270 uW goal (power study
+       step). ``benches/conversions.py``, which runs outside signoff, still
+       adds VCM with its sign in its ``power_uw``.
    * - DR-10
      - The CPU table summed CPU time. CI took 2456 s on two cores and 1645 s
        on four, which fits about 834 s that does not spread over the cores and
@@ -200,21 +212,23 @@ Findings
      - Budget as two-core wall time, ``.options klu`` in every transient
        deck, GDS builds in parallel, fault builds of one cell, and a two-core
        CI measured in every closing note.
-     - ``benches/conversions.py`` writes ``.options klu`` into its deck, and
-       ``tests/test_conversions_bench.py`` checks that it does. The fault
-       entries of ``signoff/sar10.toml`` rebuild only the layout they patch
-       and the core where it holds that layout (j3_half), except off_centroid
-       and guard_ring_deleted, which rebuild every layout (``make -B gds``).
-       ``.ci/run`` prints its wall time at the end. The tracking, bootstrap,
-       settling and kickback_core decks run with KLU. At tt the first three
-       print every figure unchanged with it and take 326, 33 and 87 s of
-       CPU against 411, 57 and 106 s, extraction included (``signoff sim``
-       with and without ``[spice] options = "klu"``, commit a3458ea). KLU cannot serve as a global
-       option, because ngspice refuses a ``.noise`` analysis under it and
-       the noise bench runs one. The linearity bench solves one operating
-       point of the core a run instead of 22. Not built yet: KLU in the
-       transient decks of the noise, offset and kickback benches, and GDS
-       builds in parallel in ``.ci/run`` (fft step).
+     - ``[spice] options = "klu"`` in ``signoff/sar10.toml`` puts KLU into
+       every simulation, and the noise bench's one ``.noise`` deck goes back
+       to Sparse 1.3 with ``.options sparse``, because ngspice refuses noise
+       analysis under KLU. Every bench ran at tt with and without it (``signoff
+       sim`` at commit 0472027): 183 of 184 printed figures were unchanged
+       within 0.5 % (0.1 dB for dBc), and the one that moved,
+       ``kickback_core.residual_uv`` (-0.44 to -2.37 uV, on no row), came from
+       a deck that already ran KLU. CPU time fell by 30 %, 1761 to 1235 s.
+       The noise bench runs its 2000 decisions in two ngspice runs side by
+       side, because signoff runs the corners of a fault one after another
+       and the input_pair_half fault was the longest part of CI that used one
+       core. The layout checks read the GDS without rebuilding it, so every
+       fault entry rebuilds only the cells it patches. ``.ci/run`` runs
+       pytest beside the layout builds, builds in parallel and prints its
+       wall time. The fft bench gives its logic model its own clock, which
+       cut its CPU time by 38 % (``doc/fft.rst``). The wall time of each
+       clean-clone CI is in the closing notes and README (Benches).
    * - DR-11
      - In a redundant search the b(1) transition T1 is a change of branch, not
        a code edge. In a behavioural model with j(2) 0.2 LSB large, which the
@@ -254,10 +268,13 @@ Findings
        weights over a long record, and the 24 transistor-level samples give
        only the dynamic excess. The 128-sample plain FFT is compared with it
        once at every corner.
-     - Not built yet: the ``fft`` bench with its post-script tests, in which
-       an ideal quantizer at its worst phase lies within 0.2 dB of the long
-       record, and the full-form run at every corner (benches and
-       characterisation steps).
+     - ``tests/test_fft_measure.py``: an ideal quantizer at the phase where
+       the plain 24-sample FFT strays most (3.2 dB) from the 4096-sample record
+       reads within 0.2 dB of that record; a known input noise and a known
+       HD2 are recovered; a missing, short or garbled code record fails.
+       ``tests/test_enob_model.py`` recomputes SNDR and ENOB of four bench
+       records with a numpy model that imports nothing of the project. The
+       128-sample full form at every corner is in ``doc/fft.rst``.
 
 Primitives
 ----------

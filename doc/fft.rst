@@ -1,0 +1,170 @@
+Coherent FFT
+============
+
+The fft bench (``benches/fft.py``) converts a coherent sine with the
+extracted ``sar10_core`` and the SAR logic model, and judges the rows sndr,
+fin_near_nyquist and power at every corner, and the stretch row sndr_10ms at
+tt. How the SNDR is built is described in README (Coherent FFT). In short, the
+error power is the static error of the behavioural loop with the core's
+extracted weights over 4096 samples, plus the dynamic excess of the
+transistor-level codes over the behavioural codes of the same inputs, plus
+the comparator noise at the 250 uV row limit and kT/C, both referred to the
+input.
+
+Short form
+----------
+
+24 samples of 11 cycles (fin/fs = 0.4583) after one conversion of warm-up,
+-1 dBFS (456.3 LSB at every corner, since VREF is the supply), one ngspice
+run a corner with KLU. The runs were made outside signoff on the netlist of
+the clean-clone CI at commit 0472027, with the bench of commit 039a17e and
+headers written as signoff writes them, each pinned to a core of its own
+while other runs shared the machine:
+
+.. code-block:: sh
+
+   SIGNOFF_VDD=1.2 SIGNOFF_TEMP=27 SIGNOFF_FS=5e6 SIGNOFF_AMPL_DBFS=-1 \
+       taskset -c 2 python benches/fft.py --header header_tt.spice \
+       --netlist sar10_core.spice --workdir runs/fft_tt
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - SNDR
+     - ENOB
+     - SFDR
+     - plain FFT
+     - without added noise
+     - static alone
+     - excess (rms, peak)
+     - offset
+   * - tt
+     - 58.82 dB
+     - 9.48
+     - 68.8 dB
+     - 61.93 dB
+     - 60.80 dB
+     - 60.80 dB
+     - 0, 0 LSB
+     - -11.1 LSB
+   * - ss_cold
+     - 55.93 dB
+     - 9.00
+     - 65.8 dB
+     - 58.64 dB
+     - 56.95 dB
+     - 60.76 dB
+     - 0.35, 1 LSB
+     - -8.5 LSB
+   * - ff_hot
+     - 56.92 dB
+     - 9.16
+     - 66.1 dB
+     - 59.75 dB
+     - 57.97 dB
+     - 60.61 dB
+     - 0.28, 1 LSB
+     - -14.0 LSB
+   * - tt, 10 MS/s
+     - 52.98 dB
+     - 8.51
+     - 56.7 dB
+     - 53.86 dB
+     - 53.42 dB
+     - 60.74 dB
+     - 0.62, 2 LSB
+     - -11.4 LSB
+
+The added noise is 0.224, 0.236 and 0.214 LSB rms at tt, ss_cold and ff_hot
+(250 uV over an attenuation of 0.952, with VREF = 1.2, 1.14 and 1.26 V), and
+costs 2.0, 1.0 and 1.0 dB. The static figure alone is within 0.2 dB of 60.96
+dB, that of an ideal 10-bit quantizer at -1 dBFS, at every corner.
+
+- The sndr row fails at ss_cold by 0.07 dB, and the stretch row sndr_10ms by
+  3.0 dB. Both stand on ``signoff/pending`` under ``sar10:spec:*``.
+- At ss_cold three of the 24 codes differ from the behavioural codes by one,
+  samples 0, 14 and 19. Samples 0 and 14 lie where the sine is steepest,
+  which points at the tracking network. At ff_hot samples 0 and 13 differ,
+  and at 10 MS/s seven samples, by up to 2. Sample 0, the first after the
+  warm-up, reads one low in three of the four runs. We have not traced it yet.
+- A 24-sample record moves by single codes. The same tt run with an analog
+  clock source in place of the clocked logic model, whose edges come about 34
+  ps later, gave one code in 24 off by one, an excess of 0.20 LSB and 57.65 dB.
+- The offset agrees with the conversion bench (``doc/conversions.rst``,
+  -11.35, -8.30 and -14.32 LSB) within 0.3 LSB.
+
+Power
+-----
+
+Power is the mean power of each source over the 24 measured conversions. A
+source that takes current in would count as zero. VCM delivered current in
+every run here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - VDD
+     - bootstrap VDD
+     - VREF
+     - VCM
+     - power
+     - hand figure
+   * - tt
+     - 97.7 uW
+     - 15.5 uW
+     - 128.6 uW
+     - 5.1 uW
+     - 246.9 uW
+     - 141.7 uW
+   * - ss_cold
+     - 77.7 uW
+     - 12.9 uW
+     - 115.4 uW
+     - 6.2 uW
+     - 212.2 uW
+     - 128.1 uW
+   * - ff_hot
+     - 166.0 uW
+     - 20.1 uW
+     - 172.3 uW
+     - 4.8 uW
+     - 363.2 uW
+     - 156.0 uW
+   * - tt, 10 MS/s
+     - 192.5 uW
+     - 30.9 uW
+     - 254.3 uW
+     - 10.1 uW
+     - 487.9 uW
+     - 283.3 uW
+
+The power row fails at ff_hot by 63.2 uW. It stands on ``signoff/pending``
+under ``sar10:spec:*``, and the power study of the next step takes it up.
+
+The hand figure (``make check-power-hand``, ``alrun/checks/power_hand.py``)
+is the VREF energy of the 24 converted inputs in the logic model's own
+sequence, 676 Cu VREF^2 a conversion at tt (97.3 uW), where a single first
+pattern would give about 439, plus C V^2 f of the gates of the comparator
+(24.1 um2 of gate outside the input pair and the tail, 11 comparisons a
+conversion, 15.8 uW) and of the switch drivers (477 um2 outside the
+bootstrapped input switches, once a conversion, 28.6 uW), at 8.32 fF/um2.
+At tt the bench reads 1.74 times the hand figure, and CI requires a factor
+of 2 or less. By source, VREF reads 1.32 times its hand figure and VDD 2.2
+times, so the VDD side of the hand figure, a gate-capacitance count, misses
+most. At ff_hot the ratio is 2.33, about 90 to 130 uW of it leakage of the
+LVT switches (``doc/conversions.rst``).
+
+CPU time
+--------
+
+Each short-form run took 12 to 14 minutes of CPU with the clocked logic
+model (745, 818 and 745 s at tt, ss_cold and ff_hot and 722 s at 10 MS/s,
+``/usr/bin/time``, with every core of the machine busy). The first tt run
+with an analog clock source took 1169 s. A deck of three conversions took 159 s
+of CPU with the analog clock and 98 s with the clocked model, with 5523 and
+4542 accepted timepoints. Raising ``trtol`` to 20 and 50, or abstol to 1e-10
+A and vntol to 1e-5 V, moved neither the timepoints nor the CPU time, and
+Gear integration took 222 s. About 20 s of each run goes to expanding the
+kit's subcircuits.

@@ -208,7 +208,7 @@ refuses a quadrature above 1e-4 of the in-phase response, so a resistive fault
 cannot pass as a weight.
 
 signoff runs the bench at each corner and in 40 fixed-seed mismatch samples at
-tt (`signoff run signoff/sar10.toml -v` on the core, commit 9843b94):
+tt (the clean-clone CI at commit 0472027):
 
 | run | largest DNL | largest INL | missing codes |
 |---|---|---|---|
@@ -226,10 +226,11 @@ alone (commit 9894054) the samples gave 0.109 to 0.219 LSB of DNL. The core's
 netlist holds its devices in another order, so the same seeds draw other
 values, and the spread of the two sets is alike. With one analysis a group,
 each of the 43 runs took about 29 s of CPU on one thread, 21 CPU-minutes in
-all (mtimes of the run folders of the signoff run above), of which the
+all (mtimes of the run folders of a signoff run at commit 9843b94 of a
+session whose commits did not land), of which the
 operating point of the whole core took about 1 s an analysis. With one
-analysis for all groups the 43 runs took 4.9 CPU-minutes in the clean-clone
-CI at commit 3e0d827 pinned to two cores, most of it reading the models and
+analysis for all groups the 43 runs took 4.0 CPU-minutes in the clean-clone
+CI at commit 0472027 pinned to two cores, most of it reading the models and
 the netlist.
 
 The group weights of the core equal those of the routed DAC within 1e-8 of a
@@ -257,7 +258,7 @@ fF, and the coupling capacitors from the group to `TOP`, and normalises by the
 sum over the groups (21364 fF). For A11 that is (19.971 + 1.107) fF / 21364 fF
 x 1024 = 1.0103 units, which the bench also gives. Every group agrees within
 0.0001 units against a limit of 0.01 units (commit 9894054 on the DAC, and
-ac4cc6f with the weights of the core's tt run).
+0472027 with the weights of the core's tt run, `make check-weights` in CI).
 
 The DNL is compared with an independent numpy model in
 `tests/test_linearity_model.py`, which imports neither `alrun.measure` nor the
@@ -655,7 +656,7 @@ draws the wiring between them in its own top cell. The schematic
 `cells/sar10_core.spice` is written from the same list by
 `tools/core_schematic.py`. The core is 240.935 um wide and 309.770 um high,
 74634 um2, with a width of 0.778 of its height (`make picture` at commit
-ac4cc6f, which prints the bounding box of the top cell and of every
+0472027, which prints the bounding box of the top cell and of every
 instance). signoff's drc gives the same area as `sar10_core.area_um2`.
 
 | instance | cell | lower left (um) | upper right (um) |
@@ -751,7 +752,7 @@ the top switch and its bootstrap draw charge from it, and VCM recovers through
 1 kOhm on about 32 pF with a 33 ns time constant. The twentieth comparison is
 measured for that reason, when the recovery moves VCM by less than 5 uV over a
 cycle. The figures below are from `signoff sim signoff/sar10.toml
-kickback_core` at commit 0047d66, and signoff prints them as the stretch rows
+kickback_core` at commit 0472027, and signoff prints them as the stretch rows
 `core_kickback_top` and `core_kickback_vcm`.
 
 | corner | kick on the top plate | kick on VCM | residual | comparator bench, INP / INN |
@@ -795,7 +796,8 @@ other than the one the comparator later compares with. We have not split
 that error further. Through 100 Ohm they give 213, 491, 552 and 860, and
 through 10 Ohm 210, 490, 550 and 862, within 2 LSB of the ideal codes (the
 `codes` deck of the tt run, copied with a series resistor in the VCM source,
-commit 0047d66).
+at commit 0047d66 of a session whose commits did not land, recommitted as
+ac26e86 to 0472027; not rerun since).
 The VCM generator that drives the core must therefore stay near 100 Ohm or
 less at the conversion rate. No row of the specification covers it, and it is
 not characterised at the other corners.
@@ -807,8 +809,9 @@ ngspice run a corner converts a coherent sine of 11 cycles in 24 samples
 (fin/fs = 0.458) after one conversion of warm-up, at the {fs} and
 {ampl_dbfs} of the row that calls it, with `.options klu`. The SAR logic
 model runs through `d_cosim` inside `benches/sar_clocked.v`, which gives it
-its own clock, because the analog clock source of the conversion bench cost
-about a third of the CPU time in breakpoints. VCM is an ideal 0.6 V source.
+its own clock. With the analog clock source of the conversion bench, three
+conversions took 159 s of CPU against 98 s (`doc/fft.rst`). VCM is an ideal
+0.6 V source.
 A second, short ngspice run (the linearity bench's AC analyses) gives the
 core's group weights and its top-plate attenuation.
 
