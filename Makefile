@@ -44,28 +44,28 @@ build/sar_clocked.vvp: benches/sar_clocked.v rtl/sar_logic.v
 	iverilog -g2012 -o $@ benches/sar_clocked.v rtl/sar_logic.v
 
 # CHECKS
-# The layout checks read the GDS as built and do not rebuild it (order-only), so that a fault build can
-# remake the one cell it patches and leave the others; make all remakes whatever is stale.
+# The layout checks read the GDS as built and have no rule to remake it, so that a fault build can
+# remake only the cells it patches. make all builds them first; a missing layout fails the check.
 test: setup
 	$(VENV)/bin/python -m pytest -q tests
 
-check-centroid: | $(GDS)
+check-centroid:
 	$(PYTHON) -m alrun.checks.centroid build/gds/sar10_dac.gds sar10_dac --bits 10 --jumps $(SAR10_JUMPS)
 	$(PYTHON) -m alrun.checks.centroid build/gds/cdac_example.gds cdac_example --bits 4 --jumps $(EXAMPLE_JUMPS) --off-centre AU,SU
 	$(PYTHON) -m alrun.checks.centroid build/gds/sar10_core.gds sar10_core --bits 10 --jumps $(SAR10_JUMPS) --array sar10_dac
 
 # the boost capacitor's well is on X and the well of XP2 and XP3 on CT, both off VDD; in the core
 # the bootstrap rings carry the bootstrap's own VDD label although their net is VDDB
-check-guard: | $(GDS)
+check-guard:
 	set -e; for cell in $(RINGED); do $(PYTHON) -m alrun.checks.guard build/gds/$$cell.gds $$cell; done
 	$(PYTHON) -m alrun.checks.guard build/gds/bootstrap.gds bootstrap --wells CT,X
 	$(PYTHON) -m alrun.checks.guard build/gds/sar10_core.gds sar10_core --wells CT,X
 
-check-shield: | $(GDS)
+check-shield:
 	$(PYTHON) -m alrun.checks.shield build/gds/sar10_dac.gds sar10_dac
 	$(PYTHON) -m alrun.checks.shield build/gds/sar10_core.gds sar10_core
 
-check-coupling: | $(GDS)
+check-coupling:
 	$(PYTHON) -m alrun.checks.coupling build/gds/sar10_dac.gds sar10_dac --bits 10 --jumps $(SAR10_JUMPS)
 	$(PYTHON) -m alrun.checks.coupling build/gds/sar10_core.gds sar10_core --bits 10 --jumps $(SAR10_JUMPS)
 

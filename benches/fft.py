@@ -72,7 +72,9 @@ def deck(header: pathlib.Path, netlist: pathlib.Path, logic: pathlib.Path, vdd: 
         f"XCORE {' '.join(core_netlist.PORTS)} {core_netlist.CELL}",
         "COUTP OUTP 0 5f",
         "COUTN OUTN 0 5f",
-        ".options klu",
+        # Device bypass skips the model of a transistor whose terminal voltages have not moved, which
+        # takes about a third off the CPU time (doc/fft.rst)
+        ".options klu bypass=1",
         ".control",
         "set num_threads=1",
         # only the currents are kept, so that memory does not grow with every node at every timepoint

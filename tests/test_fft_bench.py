@@ -29,7 +29,7 @@ def make_deck(fs=5e6, conversions=25):
 def test_deck_converts_a_sine_with_klu_and_the_clocked_logic():
     text = make_deck()
     assert text.splitlines()[0].startswith("sar10 core:")
-    assert ".options klu" in text
+    assert ".options klu bypass=1" in text
     assert "VIN VIN 0 sin(0.6 0.53 2291666.67 0 0 " in text
     assert 'sim_args=["/l.vvp" "+half=6.250000"]' in text
     assert "pulse(" not in text  # no analog clock
