@@ -91,6 +91,13 @@ dB, that of an ideal 10-bit quantizer at -1 dBFS, at every corner.
 - A 24-sample record moves by single codes. The same tt run with an analog
   clock source in place of the clocked logic model, whose edges come about 34
   ps later, gave one code in 24 off by one, an excess of 0.20 LSB and 57.65 dB.
+- At ss_cold two inputs (samples 12 and 23) lie within numerical noise of a
+  decision threshold. The clean-clone CI at commit 039a17e converted them to
+  378 and 270, an excess of 0.28 LSB and 56.78 dB. The same deck, copied out
+  of that CI run and run again with ngspice outside it, gave 379 and 271,
+  0.35 LSB and 55.93 dB, as did the run in the table. With device bypass
+  (below) the bench gives 378 and 270 again. The short form therefore reads
+  the ss_cold SNDR to within about 1 dB, and the row sits inside that band.
 - The offset agrees with the conversion bench (``doc/conversions.rst``,
   -11.35, -8.30 and -14.32 LSB) within 0.3 LSB.
 
@@ -155,6 +162,18 @@ of 2 or less. By source, VREF reads 1.32 times its hand figure and VDD 2.2
 times, so the VDD side of the hand figure, a gate-capacitance count, misses
 most. At ff_hot the ratio is 2.33, about 90 to 130 uW of it leakage of the
 LVT switches (``doc/conversions.rst``).
+
+Device bypass
+-------------
+
+The deck runs with ``.options bypass=1``, under which ngspice skips the model
+of a transistor whose terminal voltages have not moved since the last
+iteration. On a deck of three conversions at tt it gave the same codes with
+the same Newton iterations (20285 against 20188) and cut the device load time
+from 91.4 to 53.3 s. On the short form with the CI's headers it gave every
+tt code unchanged and the power 0.4 % lower (245.94 against 246.91 uW), and
+at ss_cold the codes of the CI run and the power 0.7 % lower (210.63 against
+212.22 uW).
 
 CPU time
 --------
