@@ -101,6 +101,133 @@ dB, that of an ideal 10-bit quantizer at -1 dBFS, at every corner.
 - The offset agrees with the conversion bench (``doc/conversions.rst``,
   -11.35, -8.30 and -14.32 LSB) within 0.3 LSB.
 
+Full form
+---------
+
+128 samples of 63 cycles (fin/fs = 0.4922) at -1 dBFS, run outside CI as four
+ngspice runs of 32 samples side by side, each with a warm-up of its own, on
+the same netlist and the CI's headers, with the bench of commit 9af9f87
+(device bypass). The three corners ran together on seven cores:
+
+.. code-block:: sh
+
+   SIGNOFF_VDD=1.2 SIGNOFF_TEMP=27 taskset -c 0-3,5-7 python benches/fft.py \
+       --samples 128 --cycles 63 --workers 4 --header header_tt.spice \
+       --netlist sar10_core.spice --workdir runs/full_tt
+
+``make fft-full CORNER=tt`` runs the same on the netlist and header of the
+last ``signoff run``. The plain FFT of the 128 transistor-level codes is the
+full form's figure. With the added noise of the short form it reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - plain FFT
+     - plain FFT with added noise
+     - SFDR (largest spur)
+     - short form (CI)
+     - DR-13 construction on 128 samples
+     - excess on 128 samples
+   * - tt
+     - 59.21 dB
+     - 57.74 dB
+     - 64.5 dB (HD2)
+     - 58.82 dB
+     - 55.79 dB
+     - 0.37 LSB, 20 codes
+   * - ss_cold
+     - 59.88 dB
+     - 58.06 dB
+     - 66.7 dB (HD2)
+     - 56.78 dB
+     - 56.17 dB
+     - 0.33 LSB, 14 codes
+   * - ff_hot
+     - 59.08 dB
+     - 57.76 dB
+     - 63.8 dB (HD2)
+     - FF_SHORT dB
+     - 55.28 dB
+     - 0.42 LSB, 23 codes
+
+Spectra of the 128 codes (``tools/fft_spectrum.py``, from the records in
+``tests/cases/fft_full_*_record.csv``):
+
+.. image:: fft_tt.png
+.. image:: fft_ss_cold.png
+.. image:: fft_ff_hot.png
+
+- Every corner meets 56 dB on the full form's plain FFT with the added noise,
+  by 1.7 to 2.1 dB.
+- The short form differs from it by +1.08, -1.28 and FF_DIFF dB at tt,
+  ss_cold and ff_hot.
+- Over 128 samples the DR-13 construction reads 2.0, 1.9 and 2.5 dB under the
+  plain FFT with the same added noise, and under 56 dB at tt and ff_hot. A
+  code one off the behavioural code adds a whole LSB squared to the excess,
+  while its true error moves by less, because the behavioural code's own
+  quantization error is already counted in the static part. The construction
+  is therefore pessimistic once single-code flips are frequent. We have not
+  changed the short form for this, and the pending row keeps the
+  construction's figures.
+- The codes that differ from the behavioural ones read low in 19 of 20 cases
+  at tt, and lie where the sine is steep (mean |cos| 0.89 against 0.64 over
+  the record). The largest spur is HD2 at -64.5, -66.7 and -63.8 dBc, where
+  the tracking bench on the sampling network alone gives -72 to -73 dBc at
+  its top-plate samples. The step from the tracking network to the codes has
+  not been traced yet.
+- Each corner took 63 to 68 minutes of CPU (3838, 4055 and 3788 s), 28 to 29
+  minutes of wall time.
+
+Added noise against trrandom
+----------------------------
+
+``tools/fft_noise_check.py`` sizes one Gaussian ``trrandom`` current source
+drain to source on each of the 62 comparator transistors of the extracted
+core that are not shorted, exactly as the noise bench sizes them on the
+comparator alone at tt (gamma 1.576, input gm 8.65 mS, 100 ps hold), and
+runs the short form on that netlist at tt (commit a43f03f, without device
+bypass):
+
+.. code-block:: sh
+
+   SIGNOFF_VDD=1.2 SIGNOFF_TEMP=27 python tools/fft_noise_check.py \
+       --header header_tt.spice --comparator sar_comparator.spice \
+       --core sar10_core.spice --workdir runs/noise_check/tt \
+       --noiseless runs/fft2_tt/command.log
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - SNDR
+     - without added noise
+     - excess
+     - offset
+   * - noiseless
+     - 58.82 dB
+     - 60.80 dB
+     - 0
+     - -11.12 LSB
+   * - trrandom in the comparator
+     - 57.64 dB
+     - 59.06 dB
+     - 0.20 LSB (one code)
+     - -11.57 LSB
+
+The added noise at the row limit is 0.224 LSB rms, and the noise bench's own
+tt figure (106.4 uV at the comparator over 0.952) is 0.095 LSB. In the noisy
+run one code of 24 moved against the behavioural codes, 0.040 LSB^2 of
+excess. A behavioural model of the same 24 inputs with Gaussian input noise
+(400 trials, fixed seed) gives one flip or more in 25.5 % of trials at
+0.095 LSB and in 76 % at the row limit, so one run of 24 samples agrees with
+both and cannot check the addition. Eleven codes moved up by one and none
+down, and the bootstrap supply drew 21.0 uW against 15.5 uW. Zero-mean
+noise would move about two codes, in both directions, so most of the change
+is probably the numerics of the 100 ps breakpoints that the sources add. A
+run with the sources at zero would separate the two and has not been made.
+The noisy run took 2738 s of CPU against 745 s.
+
 Power
 -----
 
