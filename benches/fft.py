@@ -108,13 +108,13 @@ def read_currents(text: str) -> dict[str, float]:
 # RUNS
 def start(deck_text: str, workdir: pathlib.Path, stem: str) -> subprocess.Popen:
     (workdir / f"{stem}.sp").write_text(deck_text)
-    log = open(workdir / f"{stem}.out", "w")
-    return subprocess.Popen(["ngspice", "-b", f"{stem}.sp"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT, text=True)
+    with open(workdir / f"{stem}.out", "w") as log:
+        # the child keeps its own copy of the file, so ours can be closed at once
+        return subprocess.Popen(["ngspice", "-b", f"{stem}.sp"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
 
 
 def finish(process: subprocess.Popen, workdir: pathlib.Path, stem: str) -> str:
     code = process.wait()
-    process.stdout and process.stdout.close()
     output = (workdir / f"{stem}.out").read_text()
     if code != 0:
         raise BenchError(f"ngspice exited with {code}; see {workdir / stem}.out")
