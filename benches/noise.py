@@ -3,6 +3,7 @@ from __future__ import annotations
 import math
 import os
 import pathlib
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -208,6 +209,17 @@ def level_order() -> np.ndarray:
     return np.random.default_rng(ORDER_SEED).permutation(levels)
 
 
+def run_seed(header: pathlib.Path) -> int:
+    """The run's seed: SIGNOFF_SEED where signoff sets it, which it leaves empty at a corner, else the header's."""
+    given = os.environ.get("SIGNOFF_SEED", "").strip()
+    if given:
+        return int(given)
+    found = re.findall(r"^\.options?\s.*\bseed=(\d+)", pathlib.Path(header).read_text(), re.M | re.I)
+    if len(found) != 1:
+        raise BenchError(f"{header} sets the seed {len(found)} times, and SIGNOFF_SEED is empty")
+    return int(found[0])
+
+
 def noise_part(header, noisy: pathlib.Path, workdir, vdd: float, evaluate: float, levels: np.ndarray, stem: str, seed: int | None) -> np.ndarray:
     lines = deck_head("sar_comparator: decisions with transient noise sources", header, noisy, vdd)
     lines += [f"VIN INP 0 pwl({staircase(VCM + levels, evaluate, RESET)})", clock_source(vdd, evaluate, RESET)]
@@ -291,7 +303,7 @@ def main(argv=None) -> int:
         check = noise_check(header, workdir, reference, bias.nodes, bias.gm[reference.name], temp)
         if abs(check.ratio - 1) > NOISE_CHECK_LIMIT:
             raise BenchError(f".noise gives {check.ratio:.3f} times the sized drain noise density of {reference.name}, outside {NOISE_CHECK_LIMIT:.0%}")
-        seed = int(os.environ.get("SIGNOFF_SEED", "1"))
+        seed = run_seed(header)
         levels, found = noise_run(header, noisy_netlist(netlist, devices, bias.gm, check.gamma, temp), workdir, vdd, evaluate, seed)
         levels, decisions, undecided = decided(levels, found)
         fit = comparator.probit_fit(levels, decisions)

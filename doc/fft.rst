@@ -297,10 +297,15 @@ The deck runs with ``.options bypass=1``, under which ngspice skips the model
 of a transistor whose terminal voltages have not moved since the last
 iteration. On a deck of three conversions at tt it gave the same codes with
 the same Newton iterations (20285 against 20188) and cut the device load time
-from 91.4 to 53.3 s. On the short form with the CI's headers it gave every
-tt code unchanged and the power 0.4 % lower (245.94 against 246.91 uW), and
-at ss_cold the codes of the CI run and the power 0.7 % lower (210.63 against
-212.22 uW).
+from 91.4 to 53.3 s. On the short form with the CI's headers outside CI it
+gave every tt code unchanged and the power 0.4 % lower (245.94 against 246.91
+uW), with VDD, VREF and VCM within 0.7 % but the bootstrap supply 6.1 % lower
+(14.56 against 15.51 uW), and at ss_cold the codes of the CI run at 039a17e
+and the power 0.7 % lower (210.63 against 212.22 uW). In the clean-clone CI
+at 6c79e27 the tt run converted sample 14 to 618 where every run outside CI
+gave 619, which makes 57.71 dB of 58.82 dB. The bootstrap figure and the
+single-code moves are the price of bypass and of the short form's few
+samples, and both are written down here rather than hidden in the rows.
 
 CPU time
 --------

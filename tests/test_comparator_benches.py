@@ -265,3 +265,20 @@ def test_offset_follows_a_known_shift_of_the_reference(tmp_path):
     inputs, found = offset.decisions(header(tmp_path), shifted, tmp_path, 1.2)
     flip = offset.comparator.flip_point(inputs, found)
     assert flip.offset == pytest.approx(-2.1e-3, abs=offset.STEP_MV * 1e-3 / 2 + 1e-9)
+
+
+# RUN SEED
+def test_run_seed_from_signoff_or_the_header(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.option seed=7 klu\n.temp 27\n")
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    assert noise.run_seed(header) == 7
+    monkeypatch.setenv("SIGNOFF_SEED", "12")
+    assert noise.run_seed(header) == 12
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    header.write_text("* tt\n.temp 27\n")
+    with pytest.raises(noise.BenchError, match="0 times"):
+        noise.run_seed(header)
+    monkeypatch.setenv("SIGNOFF_SEED", "seven")
+    with pytest.raises(ValueError):
+        noise.run_seed(header)
