@@ -85,8 +85,10 @@ check-noise-hand:
 
 # compares the tt power of the fft bench with the VREF energy of its inputs and C V^2 f of the comparator
 # and switch drivers, so it runs after signoff
+# signoff names the run folder after the corner and the row's parameters
+FFT_TT = build/signoff/sar10/spec/fft/tt_ampl_dbfs_-1.0_fs_5000000.0
 check-power-hand:
-	$(PYTHON) -m alrun.checks.power_hand build/signoff/sar10/spec/fft/tt/command.log build/signoff/sar10/spec/fft/tt/fft_record.csv
+	$(PYTHON) -m alrun.checks.power_hand $(FFT_TT)/command.log $(FFT_TT)/fft_record.csv
 
 # compares the tt HD2 of the tracking bench with omega delta-tau / 4 from the sampling bench, so it runs after signoff
 check-hd2-hand:

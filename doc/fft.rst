@@ -16,16 +16,9 @@ Short form
 
 24 samples of 11 cycles (fin/fs = 0.4583) after one conversion of warm-up,
 -1 dBFS (456.3 LSB at every corner, since VREF is the supply), one ngspice
-run a corner with KLU. The runs were made outside signoff on the netlist of
-the clean-clone CI at commit 0472027, with the bench of commit 039a17e and
-headers written as signoff writes them, each pinned to a core of its own
-while other runs shared the machine:
-
-.. code-block:: sh
-
-   SIGNOFF_VDD=1.2 SIGNOFF_TEMP=27 SIGNOFF_FS=5e6 SIGNOFF_AMPL_DBFS=-1 \
-       taskset -c 2 python benches/fft.py --header header_tt.spice \
-       --netlist sar10_core.spice --workdir runs/fft_tt
+run a corner with KLU and device bypass. The figures are those of the
+clean-clone CI at commit 18cdf2b (``signoff run signoff/sar10.toml`` inside
+``.ci/run``, pinned to two cores); the CI at 6c79e27 printed the same.
 
 .. list-table::
    :header-rows: 1
@@ -40,66 +33,65 @@ while other runs shared the machine:
      - excess (rms, peak)
      - offset
    * - tt
-     - 58.82 dB
-     - 9.48
-     - 68.8 dB
-     - 61.93 dB
+     - 57.71 dB
+     - 9.29
+     - 66.3 dB
+     - 60.79 dB
+     - 59.16 dB
      - 60.80 dB
-     - 60.80 dB
-     - 0, 0 LSB
+     - 0.20, 1 LSB
      - -11.1 LSB
    * - ss_cold
-     - 55.93 dB
-     - 9.00
-     - 65.8 dB
-     - 58.64 dB
-     - 56.95 dB
-     - 60.76 dB
-     - 0.35, 1 LSB
+     - 56.78 dB
+     - 9.14
+     - 63.3 dB
+     - 58.42 dB
+     - 58.05 dB
+     - 60.78 dB
+     - 0.28, 1 LSB
      - -8.5 LSB
    * - ff_hot
-     - 56.92 dB
-     - 9.16
-     - 66.1 dB
-     - 59.75 dB
-     - 57.97 dB
-     - 60.61 dB
-     - 0.28, 1 LSB
-     - -14.0 LSB
+     - 57.77 dB
+     - 9.30
+     - 64.4 dB
+     - 60.22 dB
+     - 59.07 dB
+     - 60.67 dB
+     - 0.20, 1 LSB
+     - -13.8 LSB
    * - tt, 10 MS/s
-     - 52.98 dB
-     - 8.51
-     - 56.7 dB
-     - 53.86 dB
-     - 53.42 dB
-     - 60.74 dB
-     - 0.62, 2 LSB
-     - -11.4 LSB
+     - 53.27 dB
+     - 8.56
+     - 57.3 dB
+     - 54.05 dB
+     - 53.74 dB
+     - 60.73 dB
+     - 0.60, 2 LSB
+     - -11.3 LSB
 
 The added noise is 0.224, 0.236 and 0.214 LSB rms at tt, ss_cold and ff_hot
-(250 uV over an attenuation of 0.952, with VREF = 1.2, 1.14 and 1.26 V), and
-costs 2.0, 1.0 and 1.0 dB. The static figure alone is within 0.2 dB of 60.96
-dB, that of an ideal 10-bit quantizer at -1 dBFS, at every corner.
+(250 uV over an attenuation of 0.952, with VREF = 1.2, 1.14 and 1.26 V). The
+static figure alone is within 0.3 dB of 60.96 dB, that of an ideal 10-bit
+quantizer at -1 dBFS, at every corner.
 
-- The sndr row fails at ss_cold by 0.07 dB, and the stretch row sndr_10ms by
-  3.0 dB. Both stand on ``signoff/pending`` under ``sar10:spec:*``.
-- At ss_cold three of the 24 codes differ from the behavioural codes by one,
-  samples 0, 14 and 19. Samples 0 and 14 lie where the sine is steepest,
-  which points at the tracking network. At ff_hot samples 0 and 13 differ,
-  and at 10 MS/s seven samples, by up to 2. Sample 0, the first after the
-  warm-up, reads one low in three of the four runs. We have not traced it yet.
-- A 24-sample record moves by single codes. The same tt run with an analog
-  clock source in place of the clocked logic model, whose edges come about 34
-  ps later, gave one code in 24 off by one, an excess of 0.20 LSB and 57.65 dB.
-- At ss_cold two inputs (samples 12 and 23) lie within numerical noise of a
-  decision threshold. The clean-clone CI at commit 039a17e converted them to
-  378 and 270, an excess of 0.28 LSB and 56.78 dB. The same deck, copied out
-  of that CI run and run again with ngspice outside it, gave 379 and 271,
-  0.35 LSB and 55.93 dB, as did the run in the table. With device bypass
-  (below) the bench gives 378 and 270 again. The short form therefore reads
-  the ss_cold SNDR to within about 1 dB, and the row sits inside that band.
+- The sndr row is met at every corner, by 0.78 dB at ss_cold. The stretch row
+  sndr_10ms misses by 2.7 dB, with an excess of 0.60 LSB: at 10 MS/s the
+  tracking phase is 25 ns.
+- Before device bypass, outside CI (commit 039a17e, the CI's netlist, headers
+  written by hand), the same bench gave 58.82, 55.93 and 56.92 dB at tt,
+  ss_cold and ff_hot and 52.98 dB at 10 MS/s. At ss_cold three of the 24
+  codes then differed from the behavioural codes by one, samples 0, 14 and
+  19; samples 0 and 14 lie where the sine is steepest. Sample 0, the first
+  after the warm-up, read one low in three of those four runs. We have not
+  traced it.
+- A 24-sample record moves by single codes. At ss_cold two inputs (samples
+  12 and 23) lie within numerical noise of a decision threshold: the CI at
+  039a17e converted them to 378 and 270 (56.78 dB), and the same deck run
+  again with ngspice outside CI gave 379 and 271 (55.93 dB). At tt one input
+  (sample 14) goes to 618 in CI and to 619 outside it, 57.71 against 58.82 dB.
+  The short form therefore reads the SNDR to within about 1 dB.
 - The offset agrees with the conversion bench (``doc/conversions.rst``,
-  -11.35, -8.30 and -14.32 LSB) within 0.3 LSB.
+  -11.35, -8.30 and -14.32 LSB) within 0.5 LSB.
 
 Full form
 ---------
@@ -133,7 +125,7 @@ full form's figure. With the added noise of the short form it reads:
      - 59.21 dB
      - 57.74 dB
      - 64.5 dB (HD2)
-     - 58.82 dB
+     - 57.71 dB
      - 55.79 dB
      - 0.37 LSB, 20 codes
    * - ss_cold
@@ -147,7 +139,7 @@ full form's figure. With the added noise of the short form it reads:
      - 59.08 dB
      - 57.76 dB
      - 63.8 dB (HD2)
-     - FF_SHORT dB
+     - 57.77 dB
      - 55.28 dB
      - 0.42 LSB, 23 codes
 
@@ -160,7 +152,7 @@ Spectra of the 128 codes (``tools/fft_spectrum.py``, from the records in
 
 - Every corner meets 56 dB on the full form's plain FFT with the added noise,
   by 1.7 to 2.1 dB.
-- The short form differs from it by +1.08, -1.28 and FF_DIFF dB at tt,
+- The short form in CI differs from it by -0.03, -1.28 and +0.01 dB at tt,
   ss_cold and ff_hot.
 - Over 128 samples the DR-13 construction reads 2.0, 1.9 and 2.5 dB under the
   plain FFT with the same added noise, and under 56 dB at tt and ff_hot. A
@@ -233,7 +225,8 @@ Power
 
 Power is the mean power of each source over the 24 measured conversions. A
 source that takes current in would count as zero. VCM delivered current in
-every run here.
+every run here. Figures of the CI at 18cdf2b; the hand figure is described
+below.
 
 .. list-table::
    :header-rows: 1
@@ -247,34 +240,34 @@ every run here.
      - hand figure
    * - tt
      - 97.7 uW
-     - 15.5 uW
-     - 128.6 uW
+     - 14.5 uW
+     - 128.7 uW
      - 5.1 uW
-     - 246.9 uW
+     - 245.9 uW
      - 141.7 uW
    * - ss_cold
      - 77.7 uW
-     - 12.9 uW
+     - 11.2 uW
      - 115.4 uW
      - 6.2 uW
-     - 212.2 uW
+     - 210.5 uW
      - 128.1 uW
    * - ff_hot
-     - 166.0 uW
-     - 20.1 uW
+     - 166.6 uW
+     - 19.2 uW
      - 172.3 uW
-     - 4.8 uW
-     - 363.2 uW
+     - 4.7 uW
+     - 362.8 uW
      - 156.0 uW
    * - tt, 10 MS/s
      - 192.5 uW
-     - 30.9 uW
+     - 28.0 uW
      - 254.3 uW
      - 10.1 uW
-     - 487.9 uW
+     - 484.9 uW
      - 283.3 uW
 
-The power row fails at ff_hot by 63.2 uW. It stands on ``signoff/pending``
+The power row fails at ff_hot by 62.8 uW. It stands on ``signoff/pending``
 under ``sar10:spec:*``, and the power study of the next step takes it up.
 
 The hand figure (``make check-power-hand``, ``alrun/checks/power_hand.py``)
@@ -284,8 +277,8 @@ pattern would give about 439, plus C V^2 f of the gates of the comparator
 (24.1 um2 of gate outside the input pair and the tail, 11 comparisons a
 conversion, 15.8 uW) and of the switch drivers (477 um2 outside the
 bootstrapped input switches, once a conversion, 28.6 uW), at 8.32 fF/um2.
-At tt the bench reads 1.74 times the hand figure, and CI requires a factor
-of 2 or less. By source, VREF reads 1.32 times its hand figure and VDD 2.2
+At tt the bench reads 1.74 times the hand figure (``make check-power-hand``
+in CI, which requires a factor of 2 or less). By source, VREF reads 1.32 times its hand figure and VDD 2.2
 times, so the VDD side of the hand figure, a gate-capacitance count, misses
 most. At ff_hot the ratio is 2.33, about 90 to 130 uW of it leakage of the
 LVT switches (``doc/conversions.rst``).
@@ -303,9 +296,7 @@ uW), with VDD, VREF and VCM within 0.7 % but the bootstrap supply 6.1 % lower
 (14.56 against 15.51 uW), and at ss_cold the codes of the CI run at 039a17e
 and the power 0.7 % lower (210.63 against 212.22 uW). In the clean-clone CI
 at 6c79e27 the tt run converted sample 14 to 618 where every run outside CI
-gave 619, which makes 57.71 dB of 58.82 dB. The bootstrap figure and the
-single-code moves are the price of bypass and of the short form's few
-samples, and both are written down here rather than hidden in the rows.
+gave 619, 57.71 against 58.82 dB.
 
 CPU time
 --------

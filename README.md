@@ -978,4 +978,39 @@ schematic run of `tests/test_mirror_bench.py` gives -0.199 %, and the hand
 estimate (V(OUT) - V(IN)) gds / Id from the same operating point gives
 -0.200 % (`make test`, commit 9f1ce71).
 
-CI runs `.ci/run`.
+## CI
+
+CI runs `.ci/run`. It installs what it uses, builds the schematics, the
+layouts and the logic models in parallel, runs the layout checks, then runs
+`make test` beside `signoff run signoff/sar10.toml`, the checks that read the
+sign-off's output, and prints `signoff/pending` and its wall time. It fails
+when signoff or any of them fails.
+
+CPU-minutes of each bench in the clean-clone CI at commit 18cdf2b pinned to two
+cores (spans of the run folders, so a run that waited for a core counts its
+wait, and the noise bench's span covers its two runs side by side), beside the plan's line where it has one:
+
+| bench | runs | CPU-minutes | plan |
+|---|---|---|---|
+| fft | 3 | 41.9 | 25 |
+| tracking | 3 | 12.3 | no line |
+| fft10 | 1 | 12.1 | 4 |
+| noise | 3 | 10.6 | 10 (with input_pair_half) |
+| fault input_pair_half | 4 | 9.2 | no line |
+| offset | 40 | 3.7 | 4 |
+| kickback_core | 3 | 3.3 | no line |
+| settling | 3 | 2.9 | no line |
+| linearity | 43 | 2.6 | 8 |
+| bootstrap | 3 | 1.1 | no line |
+| fault top_bottom_short_core | 12 | 0.9 | no line |
+| fault top_bottom_short | 12 | 0.7 | no line |
+| fault off_centroid | 1 | 0.6 | no line |
+| fault j3_half | 4 | 0.5 | no line |
+| sampling | 1 | 0.4 | no line |
+| kickback | 3 | 0.1 | no line |
+| fault guard_ring_deleted | 1 | 0.0 | no line |
+| mirror | 3 | 0.0 | no line |
+
+That CI took 3531 s (58.9 minutes) on two cores and failed only in `make check-power-hand`, which looked for the tt run in a folder that signoff names after the row's parameters as well (fixed in the next commit, and the check passes with a ratio of 1.735 on that CI's own run folder). No clean-clone CI was run on eight cores at this commit. signoff runs the corners of one fault one after
+another, so the noise bench runs its decisions in two ngspice runs side by
+side, and the input_pair_half fault uses both cores.
