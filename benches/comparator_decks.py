@@ -72,8 +72,8 @@ def checked_inputs(header: pathlib.Path, netlist: pathlib.Path) -> None:
         raise BenchError(f"{CELL} ports are {' '.join(ports)}, expected {' '.join(PORTS)}")
 
 
-def devices_of(netlist: pathlib.Path, cell: str = CELL) -> list[Device]:
-    """Transistors of a flat cell, in netlist order."""
+def devices_of(netlist: pathlib.Path, cell: str = CELL, others: bool = False) -> list[Device]:
+    """Transistors of a flat cell, in netlist order; other instances fail unless others allows them."""
     found, inside = [], False
     for number, line in joined_lines(netlist.read_text()):
         words = line.split()
@@ -89,6 +89,8 @@ def devices_of(netlist: pathlib.Path, cell: str = CELL) -> list[Device]:
         if not inside or keyword[0] != "x":
             continue
         if len(words) < 6 or words[5] not in MODELS:
+            if others:
+                continue
             raise BenchError(f"line {number} of {netlist} is an instance but not a transistor of {' or '.join(MODELS)}")
         found.append(Device(words[0], *words[1:6], " ".join(words[6:])))
     if not found:

@@ -78,7 +78,7 @@ quantizer at -1 dBFS, at every corner.
   sndr_10ms misses by 2.7 dB, with an excess of 0.60 LSB: at 10 MS/s the
   tracking phase is 25 ns.
 - Before device bypass, outside CI (commit 039a17e, the CI's netlist, headers
-  written by hand), the same bench gave 58.82, 55.93 and 56.92 dB at tt,
+  made from signoff's tt header with sed), the same bench gave 58.82, 55.93 and 56.92 dB at tt,
   ss_cold and ff_hot and 52.98 dB at 10 MS/s. At ss_cold three of the 24
   codes then differed from the behavioural codes by one, samples 0, 14 and
   19; samples 0 and 14 lie where the sine is steepest. Sample 0, the first

@@ -50,3 +50,16 @@ def test_printed_figures_must_each_appear_once(tmp_path):
     assert check.printed_figures(text, tmp_path)["sndr_db"] == 1.0
     with pytest.raises(check.CheckError, match="0 times"):
         check.printed_figures(text.replace("sndr_db = 1.0", ""), tmp_path)
+
+
+def test_core_transistors_pass_over_the_capacitors(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(
+        ".subckt sar10_core TOP A2 VSS\n"
+        "X1 TOP A2 sky130_fd_pr__cap_mim_m3_1 l=3.01 w=3.01\n"
+        "X2 xcmp_pa TOP xcmp_tail VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35\n"
+        ".ends\n"
+    )
+    assert [d.name for d in check.core_transistors(netlist)] == ["X2"]
+    with pytest.raises(decks.BenchError, match="not a transistor"):
+        decks.devices_of(netlist, "sar10_core")

@@ -57,22 +57,8 @@ def sizing(header: pathlib.Path, comparator: pathlib.Path, workdir: pathlib.Path
 
 # CORE COUNTERPARTS
 def core_transistors(netlist: pathlib.Path) -> list[decks.Device]:
-    """Transistors of the flat core; its capacitors are X instances too and are passed over."""
-    found, inside = [], False
-    for _, line in joined_lines(netlist.read_text()):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == core_netlist.CELL
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("x") and len(words) >= 6 and words[5] in decks.MODELS:
-            found.append(decks.Device(words[0], *words[1:6], " ".join(words[6:])))
-    if not found:
-        raise CheckError(f"{core_netlist.CELL} in {netlist} has no transistors")
-    return found
+    """Transistors of the flat core; its MIM capacitors are instances too and are passed over."""
+    return decks.devices_of(netlist, core_netlist.CELL, others=True)
 
 
 def comparator_nets() -> tuple[dict[str, str], str]:
