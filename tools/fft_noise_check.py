@@ -20,7 +20,7 @@ from alrun.cells import core_netlist
 from alrun.measure import fft
 from alrun.sar.loop import SplitArray
 from alrun.sar.search import SAR10_JUMPS, search
-from alrun.spice import SpiceError, joined_lines
+from alrun.spice import SpiceError
 
 PLAN = search(10, SAR10_JUMPS)
 SCALE = 2**PLAN.n_bits
