@@ -689,7 +689,7 @@ in the same GDS.
 | port | direction | layer | edge | x (um) | meaning |
 |---|---|---|---|---|---|
 | VIN | in | met4 | lower | 69.2 | analog input, sampled on the bottom plates |
-| VCM | in | met3 | upper | 139.805 | 0.6 V reference of the top plate and of the comparator's INN, decoupled by XDEC |
+| VCM | in | met3 | upper | 139.805 | 0.6 V reference of the top plate and of the comparator's INN, decoupled by XDEC, from a source of 10 Ohm or less |
 | VREF | in | met4 | lower | 73.0 | DAC reference |
 | TRACK | in | met3 | lower | 77.845 | bottom plates follow VIN while high |
 | SAMPLE | in | met3 | upper | 69.5 | top plate held at VCM while high, through XBC and XTS |
@@ -798,9 +798,10 @@ through 10 Ohm 210, 490, 550 and 862, within 2 LSB of the ideal codes (the
 `codes` deck of the tt run, copied with a series resistor in the VCM source,
 at commit 0047d66 of a session whose commits did not land, recommitted as
 ac26e86 to 0472027; not rerun since).
-The VCM generator that drives the core must therefore stay near 100 Ohm or
-less at the conversion rate. No row of the specification covers it, and it is
-not characterised at the other corners.
+The VCM generator that drives the core must stay at 10 Ohm or less at the
+conversion rate. Through 100 Ohm the sndr row fails at ss_cold, because the
+charge that the input switches draw through the top switch late in tracking
+has not settled on VCM when SAMPLE falls.
 
 ## Coherent FFT
 
